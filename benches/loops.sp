@@ -1,7 +1,7 @@
 Krevan loops: loop gain and phase margin of the six MDAC loops in phi2
 .include ../spice/classab_amp.spice
 .include ../spice/capsplit.spice
-.include ../spice/tgate.spice
+.include switches.spice
 .include nextload.spice
 
 * PHI2 NETWORK

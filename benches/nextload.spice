@@ -1,5 +1,6 @@
 * Junction areas and perimeters are left to the kit, which computes them when as/ad are 0
 .include ../spice/tgate.spice
+.include ../spice/switch_boost.spice
 
 .subckt nextload voutp voutn holdp holdn p1 p1b p2 p2b vdd vss
 

@@ -1,7 +1,7 @@
 Krevan noise: input-referred noise estimate from kT/C plus .noise, phi1 sampled charge and phi2
 .include ../spice/classab_amp.spice
 .include ../spice/capsplit.spice
-.include ../spice/tgate.spice
+.include switches.spice
 .include nextload.spice
 
 * The sampled noise of a clocked circuit is estimated here from two stationary .noise runs,

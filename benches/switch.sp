@@ -1,5 +1,6 @@
 Krevan switch: input switch tracking distortion at -1 dBFS near 39 MHz
 .include ../spice/mdac_core.spice
+.include ../spice/switch_boost.spice
 
 vdd vdd 0 {vdd}
 
@@ -35,7 +36,9 @@ vphi1e phi1es 0 pulse(0 {vdd} 0.225n 50p 50p 5.70n 12.5n)
 rphi1e phi1es p1e 50
 vphi1eb phi1ebs 0 pulse({vdd} 0 0.225n 50p 50p 5.70n 12.5n)
 rphi1eb phi1ebs p1eb 50
-xdut vinp vinn platep platen voutp voutn vbn vbp vcm p1 p1b p1e p1eb vdd 0 mdac_core
+xboost vinp vinn vcm ginp ginn gbnp gbnn gbpp gbpn grstp grstn p1 p1b p1e p1eb vdd 0 switch_boost
+xdut vinp vinn platep platen voutp voutn ngatep ngaten pgatep pgaten vbn vbn vbp vbp vcm
++ ginp ginn gbnp gbnn gbpp gbpn grstp grstn p1b vdd 0 mdac_core
 
 .control
 set num_threads=1

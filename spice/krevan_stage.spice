@@ -1,6 +1,7 @@
 .include clkgen.spice
 .include bias_replica.spice
 .include mdac_core.spice
+.include switch_boost.spice
 .include strongarm.spice
 .include subdac.spice
 
@@ -11,7 +12,9 @@ xclock phi1 phi1e phi2 p1 p1b p1e p1eb p2 p2b clkc vdd vss clkgen
 xbias ibias vcm vbn vbp vdd vss bias_replica
 
 * MDAC
-xmdac vinp vinn platep platen voutp voutn vbn vbp vcm p1 p1b p1e p1eb vdd vss mdac_core
+xboost vinp vinn vcm ginp ginn gbnp gbnn gbpp gbpn grstp grstn p1 p1b p1e p1eb vdd vss switch_boost
+xmdac vinp vinn platep platen voutp voutn ngatep ngaten pgatep pgaten vbn vbn vbp vbp vcm
++ ginp ginn gbnp gbnn gbpp gbpn grstp grstn p1b vdd vss mdac_core
 
 * SUB-ADC
 * the comparators read the Cs input plates, so the input TG delay is common to both paths

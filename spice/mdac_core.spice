@@ -3,11 +3,15 @@
 .include classab_amp.spice
 .include capsplit.spice
 
-.subckt mdac_core vinp vinn platep platen voutp voutn vbn vbp vcm p1 p1b p1e p1eb vdd vss
+* Every switch gate (driven by switch_boost), every gate island and each gate-bias switch's own
+* bias terminal is a port: krevan_stage joins bnp and bnn to vbn and bpp and bpn to vbp, and a
+* small-signal bench can hold the switches at their boosted level and sense each island's charge.
+.subckt mdac_core vinp vinn platep platen voutp voutn ngatep ngaten pgatep pgaten
++ bnp bnn bpp bpn vcm ginp ginn gbnp gbnn gbpp gbpn grstp grstn p1b vdd vss
 
 * INPUT SWITCHES
-xinputp vinp platep p1 p1b vdd vss inputswitch
-xinputn vinn platen p1 p1b vdd vss inputswitch
+xinputp vinp platep ginp vss inputdevice
+xinputn vinn platen ginn vss inputdevice
 
 * CAPACITOR ARRAY
 xarray platep ngatep pgatep voutp platen ngaten pgaten voutn vss capsplit
@@ -17,10 +21,10 @@ xampp ngatep pgatep voutp vdd vss classab_amp
 xampn ngaten pgaten voutn vdd vss classab_amp
 
 * GATE BIAS SWITCHES
-xbiasnp vbn ngatep vcm p1e p1eb vdd vss biasswitch
-xbiasnn vbn ngaten vcm p1e p1eb vdd vss biasswitch
-xbiaspp vbp pgatep vcm p1e p1eb vdd vss biasswitch
-xbiaspn vbp pgaten vcm p1e p1eb vdd vss biasswitch
+xbiasnp bnp ngatep gbnp vss biasdevice
+xbiasnn bnn ngaten gbnn vss biasdevice
+xbiaspp bpp pgatep gbpp vss biasdevice
+xbiaspn bpn pgaten gbpn vss biasdevice
 
 * INJECTION COMPENSATION
 * The bias switches release about 10 fC onto each island when they open, which would lift the
@@ -32,8 +36,8 @@ xcompensatepp pgatep p1b cap_cmim w=2.3u l=2.3u
 xcompensatepn pgaten p1b cap_cmim w=2.3u l=2.3u
 
 * OUTPUT RESET
-xresetp vcm voutp p1 p1b vdd vss resetswitch
-xresetn vcm voutn p1 p1b vdd vss resetswitch
+xresetp vcm voutp grstp vss resetdevice
+xresetn vcm voutn grstn vss resetdevice
 
 * WIRE LOAD ESTIMATES
 xwireplatep platep vss cparasitic c=8f   ; estimate, plate bus to the array and the comparators
