@@ -28,13 +28,16 @@ cbp vbp 0 10p
 * The bootstrapped switches need their clock, so the sampling phase runs as in the stage (50 ps
 * edges, 50 ohm drivers); the post script takes the plates at the sampling instants (phi1e falling,
 * 6.00 ns into each 12.5 ns period), where the gate islands freeze the plate voltage.
-vphi1 phi1s 0 pulse(0 {vdd} 0.225n 50p 50p 5.95n 12.5n)
+* The clocks start high, as in the stage benches: with the gate-bias and reset switches off at
+* time zero the islands and outputs have no DC path, and the operating point fell back to a
+* transient one.
+vphi1 phi1s 0 pulse({vdd} 0 6.225n 50p 50p 6.45n 12.5n)
 rphi1 phi1s p1 50
-vphi1b phi1bs 0 pulse({vdd} 0 0.225n 50p 50p 5.95n 12.5n)
+vphi1b phi1bs 0 pulse(0 {vdd} 6.225n 50p 50p 6.45n 12.5n)
 rphi1b phi1bs p1b 50
-vphi1e phi1es 0 pulse(0 {vdd} 0.225n 50p 50p 5.70n 12.5n)
+vphi1e phi1es 0 pulse({vdd} 0 5.975n 50p 50p 6.70n 12.5n)
 rphi1e phi1es p1e 50
-vphi1eb phi1ebs 0 pulse({vdd} 0 0.225n 50p 50p 5.70n 12.5n)
+vphi1eb phi1ebs 0 pulse(0 {vdd} 5.975n 50p 50p 6.70n 12.5n)
 rphi1eb phi1ebs p1eb 50
 xboost vinp vinn vcm ginp ginn gbnp gbnn gbpp gbpn grstp grstn p1 p1b p1e p1eb vdd 0 switch_boost
 xdut vinp vinn platep platen voutp voutn ngatep ngaten pgatep pgaten vbn vbn vbp vbp vcm

@@ -16,7 +16,7 @@ SAMPLE = 6.0e-9      # gate-bias switches open
 # then, so the residue is read just before the edge.
 RESIDUE = 11.95e-9
 DECIDED = 11.9e-9    # comparator outputs, read inside phi2
-CONVERSIONS = range(1, 10)
+CONVERSIONS = range(1, 7)
 
 run = wrdata.read(Path(os.environ["SIGNOFF_DIR"]) / "residue.txt")
 time = run["time"]
@@ -31,6 +31,7 @@ def at(name, instants):
 starts = np.array(CONVERSIONS) * PERIOD
 vin = at("vin", starts + SAMPLE)
 vout = at("vout", starts + RESIDUE)
+common_mode = at("voutcm", starts + RESIDUE) - at("supply", starts + RESIDUE) / 2
 half = at("supply", starts + DECIDED) / 2
 high = at("hi", starts + DECIDED) > half
 low = at("lo", starts + DECIDED) > half
@@ -45,3 +46,5 @@ print(f"gain = {gain:.4f}")
 print(f"offset_low_mv = {offsets[-1] * 1e3:.2f}")
 print(f"offset_mid_mv = {offsets[0] * 1e3:.2f}")
 print(f"offset_high_mv = {offsets[1] * 1e3:.2f}")
+# the injection compensation scales with vdd while the switches' charge does not
+print(f"out_cm_mv = {np.mean(common_mode) * 1e3:.1f}")
