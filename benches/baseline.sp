@@ -1,7 +1,7 @@
 Loop gain of the split-array MDAC against the level-shifted baseline at equal current
 .include ../spice/classab_amp.spice
 .include ../spice/capsplit.spice
-.include ../spice/tgate.spice
+.include switches.spice
 .include ../spice/baseline_ls.spice
 .include ../spice/bias_replica.spice
 .include nextload.spice
@@ -13,15 +13,19 @@ Loop gain of the split-array MDAC against the level-shifted baseline at equal cu
 xarray platep ngatep pgatep outp platen ngaten pgaten outn vss capsplit
 xampp ngatep pgatep ampp vdd vss classab_amp
 xampn ngaten pgaten outn vdd vss classab_amp
-xinputp vcm platep vss vdd vdd vss tgate
-xinputn vcm platen vss vdd vdd vss tgate
-xbiasnp ngatep vss vbn vss sg13_lv_nmos w=24u l=0.13u ng=8
-xbiasnn ngaten vss vbn vss sg13_lv_nmos w=24u l=0.13u ng=8
-xbiaspp pgatep vbp vss vdd vdd vss tgate wn=24u wp=24u ngn=8 ngp=8
-xbiaspn pgaten vbp vss vdd vdd vss tgate wn=24u wp=24u ngn=8 ngp=8
-xresetp outp vss vcm vss sg13_lv_nmos w=128u l=0.13u ng=32
-xresetn outn vss vcm vss sg13_lv_nmos w=128u l=0.13u ng=32
-xwireplatep platep vss cparasitic c=8f   ; estimate, as in mdac_core
+xinputp vcm platep vss vdd vdd vss inputswitch
+xinputn vcm platen vss vdd vdd vss inputswitch
+xbiasnp vbn ngatep vcm vss vdd vdd vss biasswitch
+xbiasnn vbn ngaten vcm vss vdd vdd vss biasswitch
+xbiaspp vbp pgatep vcm vss vdd vdd vss biasswitch
+xbiaspn vbp pgaten vcm vss vdd vdd vss biasswitch
+xcompensatenp ngatep vdd cap_cmim w=2.3u l=2.3u   ; as in mdac_core, p1b high
+xcompensatenn ngaten vdd cap_cmim w=2.3u l=2.3u
+xcompensatepp pgatep vdd cap_cmim w=2.3u l=2.3u
+xcompensatepn pgaten vdd cap_cmim w=2.3u l=2.3u
+xresetp vcm outp vss vdd vdd vss resetswitch
+xresetn vcm outn vss vdd vdd vss resetswitch
+xwireplatep platep vss cparasitic c=8f   ; estimate of the plate route
 xwireplaten platen vss cparasitic c=8f   ; estimate
 xwirengatep ngatep vss cparasitic c=3f   ; estimate
 xwirengaten ngaten vss cparasitic c=3f   ; estimate
@@ -42,8 +46,8 @@ lholdoutn outn vcm 1g
 
 * BASELINE, ONE SIDE BROKEN
 .subckt baseline ampp outp vbn vbp vcm vdd vss
-xsidep vcm platep ampp outp vbn vbp vcm vss vdd vss vdd vdd vss baseline_side
-xsiden vcm platen outn outn vbn vbp vcm vss vdd vss vdd vdd vss baseline_side
+xsidep vcm platep ampp outp vbn vbp vcm vss vss vss vdd vss baseline_side
+xsiden vcm platen outn outn vbn vbp vcm vss vss vss vdd vss baseline_side
 xreferencep vcm platep vdd vss vdd vss tgate wn=40u wp=40u ngn=10 ngp=10
 xreferencen vcm platen vdd vss vdd vss tgate wn=40u wp=40u ngn=10 ngp=10
 xload outp outn vcm vcm vss vdd vdd vss vdd vss nextload

@@ -30,7 +30,7 @@ xcompensatepp pgatep vdd cap_cmim w=2.3u l=2.3u
 xcompensatepn pgaten vdd cap_cmim w=2.3u l=2.3u
 xresetp vcm outp vss vdd vdd vss resetswitch
 xresetn vcm outn vss vdd vdd vss resetswitch
-xwireplatep platep vss cparasitic c=8f   ; estimate, as in mdac_core
+xwireplatep platep vss cparasitic c=8f   ; estimate of the plate route
 xwireplaten platen vss cparasitic c=8f   ; estimate
 xwirengatep ngatep vss cparasitic c=3f   ; estimate
 xwirengaten ngaten vss cparasitic c=3f   ; estimate

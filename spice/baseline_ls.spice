@@ -1,5 +1,6 @@
 * Junction areas and perimeters are left to the kit, which computes them when as/ad are 0
 .include tgate.spice
+.include switch_boost.spice
 .include classab_amp.spice
 
 * One side of the capacitor-level-shifted class-AB MDAC, as in "A Low-Power Class-AB Residue
@@ -11,10 +12,10 @@
 * the two amplifiers (level shifters, Cs and Cf all equal). Larger ones would shrink their own
 * kT/C terms but add parasitics and area. Cs and Cf totals are those of the split array.
 * amp is the inverter output, out the feedback and load node; baseline_ls ties them.
-.subckt baseline_side vin plate amp out vbn vbp vcm p1 p1b p1e p1eb vdd vss
+.subckt baseline_side vin plate amp out vbn vbp vcm ginput gbias grst vdd vss
 
 * INPUT SWITCH
-xinput vin plate p1 p1b vdd vss tgate   ; as in mdac_core
+xinput vin plate ginput vss inputdevice   ; as in mdac_core
 
 * SAMPLING CAPACITOR CS, 14 units
 xcs1 sum plate cap_cmim w=4.7u l=4.7u
@@ -76,11 +77,12 @@ xlsp14 pgate sum cap_cmim w=4.7u l=4.7u
 xamp ngate pgate amp vdd vss classab_amp
 
 * PHI1 SWITCHES
-* Gate switches as in mdac_core. The summing node sits at vcm, where a TG conducts on both devices.
-xbiasn ngate p1e vbn vss sg13_lv_nmos w=24u l=0.13u ng=8                ; about 130 ohm at tt
-xbiasp pgate vbp p1e p1eb vdd vss tgate wn=24u wp=24u ngn=8 ngp=8        ; about 130 ohm at tt
-xsum sum vcm p1e p1eb vdd vss tgate wn=24u wp=24u ngn=8 ngp=8            ; 90 ps with the summing node's 0.7 pF
-xreset out p1 vcm vss sg13_lv_nmos w=128u l=0.13u ng=32                 ; 60 ohm, as in mdac_core
+* The same bootstrapped devices as mdac_core, so that the loop-gain comparison sees the amplifiers
+* alone. The summing node sits at vcm, the gate-bias switches' own reference.
+xbiasn vbn ngate gbias vss biasdevice
+xbiasp vbp pgate gbias vss biasdevice
+xsum vcm sum gbias vss biasdevice
+xreset vcm out grst vss resetdevice
 
 * WIRE LOAD ESTIMATES
 xwireplate plate vss cparasitic c=8f   ; estimate, as in mdac_core
@@ -91,6 +93,15 @@ xwireout out vss cparasitic c=8f       ; estimate
 .ends baseline_side
 
 .subckt baseline_ls vinp vinn platep platen voutp voutn vbn vbp vcm p1 p1b p1e p1eb vdd vss
-xsidep vinp platep voutp voutp vbn vbp vcm p1 p1b p1e p1eb vdd vss baseline_side
-xsiden vinn platen voutn voutn vbn vbp vcm p1 p1b p1e p1eb vdd vss baseline_side
+xsidep vinp platep voutp voutp vbn vbp vcm ginputp gbiasp grstp vdd vss baseline_side
+xsiden vinn platen voutn voutn vbn vbp vcm ginputn gbiasn grstn vdd vss baseline_side
+
+* BOOSTERS
+* one a switch gate, as in switch_boost; each gate-bias booster drives three switches here
+xboostinputp vinp ginputp p1 p1b vdd vss inputbooster
+xboostinputn vinn ginputn p1 p1b vdd vss inputbooster
+xboostbiasp vcm gbiasp p1e p1eb vdd vss biasbooster
+xboostbiasn vcm gbiasn p1e p1eb vdd vss biasbooster
+xboostresetp vcm grstp p1 p1b vdd vss resetbooster
+xboostresetn vcm grstn p1 p1b vdd vss resetbooster
 .ends baseline_ls
