@@ -1,27 +1,40 @@
 CONFIG := signoff/krevan.toml
+CORE := signoff/mdac_core.toml
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CORES ?= $(shell nproc)
+CROSSED := sf,fs,ff_hot_low,ss_bcs,ff_wcs
 
-.PHONY: sim test pytest signoff tables plots pending
+.PHONY: sim test deps pytest layout signoff pending tables crossed
 
 # MAIN JOB
-sim:
-	signoff sim $(CONFIG) residue --corner tt
-	signoff sim $(CONFIG) power --corner tt
-	signoff sim $(CONFIG) subadc --corner tt
+sim: deps layout
+	signoff sim $(CONFIG) residue power subadc --corner tt --samples 0 -j $(CORES)
 
 # TESTS
-test: pytest signoff pending
+test: deps pytest layout signoff pending
+
+deps:
+	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+layout:
+	$(PYTHON_EXE) layout/mdac_core.py build/layout/mdac_core.gds
+
 signoff:
+	signoff run $(CORE) -j $(CORES)
 	signoff run $(CONFIG) -j $(CORES)
 
 pending:
 	@echo "Pending (signoff/pending):"
 	@grep -v '^\s*#' signoff/pending | sed '/^\s*$$/d'
+
+# RECORDED RUNS OUTSIDE CI
+crossed: deps layout
+	signoff sim benches/crossed.toml bias switch loops noise memory residue subadc \
+		--corner $(CROSSED) --samples 0 -j $(CORES) --out build/crossed
 
 # GENERATED FILES
 tables:
