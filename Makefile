@@ -1,8 +1,9 @@
 CONFIG := signoff/krevan.toml
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CORES ?= $(shell nproc)
 
-.PHONY: sim test pytest signoff tables plots pending
+.PHONY: sim test pytest signoff tables plots pending layout layout_plot
 
 # MAIN JOB
 sim:
@@ -26,3 +27,11 @@ pending:
 # GENERATED FILES
 tables:
 	$(PYTHON) sizing/sweep.py
+
+# LAYOUT
+# The picture is committed and made from the GDS that the script writes
+layout:
+	$(PYTHON_EXE) layout/mdac_core.py
+
+layout_plot:
+	$(PYTHON_EXE) layout/mdac_core.py --plot

@@ -39,13 +39,4 @@ xcompensatepn pgaten p1b cap_cmim w=2.3u l=2.3u
 xresetp vcm voutp grstp vss resetdevice
 xresetn vcm voutn grstn vss resetdevice
 
-* WIRE LOAD ESTIMATES
-xwireplatep platep vss cparasitic c=8f   ; estimate, plate bus to the array and the comparators
-xwireplaten platen vss cparasitic c=8f   ; estimate
-xwirengatep ngatep vss cparasitic c=3f   ; estimate, short shielded gate route
-xwirengaten ngaten vss cparasitic c=3f   ; estimate
-xwirepgatep pgatep vss cparasitic c=3f   ; estimate
-xwirepgaten pgaten vss cparasitic c=3f   ; estimate
-xwirevoutp voutp vss cparasitic c=8f     ; estimate, output to the next stage
-xwirevoutn voutn vss cparasitic c=8f     ; estimate
 .ends mdac_core
