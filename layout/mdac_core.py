@@ -1,4 +1,3 @@
-"""Draws mdac_core with the IHP SG13G2 PCells and writes build/layout/mdac_core.gds."""
 import os
 import sys
 from pathlib import Path
@@ -26,11 +25,12 @@ BIAS_SWITCH = (16.0, 0.13, 4)
 RESET_SWITCH = (16.0, 0.13, 4)
 
 # ARRAY
-CAP_GAP = 1.6                   # MIM to MIM, leaves 0.4 between bottom plates
+CAP_GAP = 2.0                   # MIM to MIM; 0.8 between bottom plates keeps plate to vout coupling down
 PITCH = UNIT_CAP + CAP_GAP
 COLUMNS, ROWS = 12, 6           # 4 x 10 core inside a ring of dummies
 RING = 2.4                      # dummy ring beyond the outer MIM edges
-STRAP_OFFSET = 1.2              # bottom-plate straps, below (plate) and above (vout) a row's centre
+STRAP_OFFSET = 1.5              # bottom-plate straps, below (plate) and above (vout) a row's centre
+STRAP_WIDTH = 0.4               # narrow, since each passes under the other net's units
 
 # Core pattern of side p by row and by column counted from the axis: Cs to the plate, Cf to
 # the output. The NMOS gate takes the two middle rows and the PMOS gate the outer ones, so each
@@ -46,12 +46,13 @@ PGATE_TRACK = 10.5
 P1B_TRACK = 13.0
 VCM_TRACK = 14.5
 VDD_TRACK = 16.0
+SHIELD_TRACKS = (4.5, 8.25, 11.75)  # vss on both sides of each gate track
 DEVICE_EDGE = 18.0              # right edge of the transistor column
-TRACK = 1.0                     # Metal3 track and Metal4 strap width
+TRACK = 1.0                     # Metal3 track width
 DEVICE_GAP = 2.0
 
 LAYERS = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "psd": (14, 0),
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
     "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0),
     "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0),
     "tv2": (133, 0), "tm2": (134, 0),
@@ -181,7 +182,7 @@ def draw_side(drawing, ring_left, names):
     for row in GATE_OF_ROW:
         y = row_y(row)
         for net, dy in (("plate", -STRAP_OFFSET), ("vout", STRAP_OFFSET)):
-            drawing.box("m4", track[net] - TRACK / 2, y + dy - TRACK / 2, inner_end, y + dy + TRACK / 2)
+            drawing.box("m4", track[net] - TRACK / 2, y + dy - STRAP_WIDTH / 2, inner_end, y + dy + STRAP_WIDTH / 2)
             drawing.via("m3", track[net], y + dy, 2, 2)
         for k in range(COLUMNS // 2 - 1):
             x = column_x(COLUMNS // 2 - 1 - k)
@@ -201,7 +202,7 @@ def draw_side(drawing, ring_left, names):
     # TopMetal2. Each trunk drops to Metal3 at its lower end.
     compensation = drawing.pcell("cmim", w=f"{COMPENSATION_CAP}u", l=f"{COMPENSATION_CAP}u")
     cap_y = row_y(3) - 0.3
-    spans = {"ngate": (row_y(2), row_y(3)), "pgate": (row_y(1) - 4.0, row_y(4))}
+    spans = {"ngate": (row_y(2), row_y(3)), "pgate": (row_y(1), row_y(4))}
     for gate, (low, high) in spans.items():
         x = track[gate]
         drawing.box("tm2", x - 1.0, low - 1.0, x + 1.0, high + 1.0)
@@ -273,12 +274,13 @@ def draw_side(drawing, ring_left, names):
 
         # terminals to tracks, or labels for the ports that end here
         via_x = x + device_width + 0.5
-        for net, level, terminal_y, terminal_left in (
-                (gate, "m1", gate_y, x + poly[0][0]), (drain, "m2", drain_y, drain_left),
-                (source, "m1", source_y, x + sources[0][0])):
+        for net, level, terminal_y, terminal_left, terminal_right in (
+                (gate, "m1", gate_y, x + poly[0][0], x + poly[-1][2]),
+                (drain, "m2", drain_y, drain_left, drain_right),
+                (source, "m1", source_y, x + sources[0][0], x + sources[-1][2])):
             if net in track:
                 if level == "m1":
-                    drawing.box("m1", x + device_width - 0.3, terminal_y - 0.15, via_x, terminal_y + 0.15)
+                    drawing.box("m1", terminal_right - 0.1, terminal_y - 0.15, via_x, terminal_y + 0.15)
                     drawing.via("m1", via_x, terminal_y)
                 drawing.box("m2", terminal_left if level == "m2" else via_x, terminal_y - 0.25,
                             track[net] + 0.3, terminal_y + 0.25)
@@ -313,7 +315,7 @@ def draw_side(drawing, ring_left, names):
     return track, reach, tap_x, bottom
 
 
-def draw_buses(drawing, track, reach, tap_x, tap_bottom, ring_bottom):
+def draw_buses(drawing, track, reach, tap_x, tap_bottom, ring_left, ring_bottom):
     """vss, vdd, vcm and p1b below everything, joining both sides, and the tracks down to them."""
     low = min(tap_bottom, ring_bottom)
     buses = {"vss": low - 2.0, "vdd": low - 3.5, "vcm": low - 5.0, "p1b": low - 6.5}
@@ -328,6 +330,11 @@ def draw_buses(drawing, track, reach, tap_x, tap_bottom, ring_bottom):
                 ys = ys + [buses[net]]
                 drawing.via("m3", track[net], buses[net], 2, 2)
             drawing.box("m3", track[net] - TRACK / 2, min(ys) - 0.3, track[net] + TRACK / 2, max(ys) + 0.3)
+        top = max(max(reach["ngate"]), max(reach["pgate"])) + 1.0
+        for offset in SHIELD_TRACKS:
+            x = ring_left - offset
+            drawing.box("m3", x - 0.25, buses["vss"] - 0.3, x + 0.25, top)
+            drawing.via("m3", x, buses["vss"])
         drawing.box("m1", tap_x, buses["vss"] - 0.4, tap_x + 1.0, tap_bottom + 1.0)
         drawing.stack("m1", "m4", tap_x + 0.5, buses["vss"])
     drawing.mirror = False
@@ -363,7 +370,7 @@ def main():
                  "gin": f"gin{suffix}", "vin": f"vin{suffix}", "vdd": "vdd", "vcm": "vcm", "p1b": "p1b"}
         track, reach, tap_x, tap_bottom = draw_side(drawing, ring_left, names)
     drawing.mirror = False
-    draw_buses(drawing, track, reach, tap_x, tap_bottom, ring_bottom)
+    draw_buses(drawing, track, reach, tap_x, tap_bottom, ring_left, ring_bottom)
     GDS.parent.mkdir(parents=True, exist_ok=True)
     drawing.layout.write(str(GDS))
     box = drawing.top.dbbox()
