@@ -17,8 +17,9 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG) -j $(CORES)
+	signoff run signoff/mdac_core.toml -j $(CORES)
 
 pending:
 	@echo "Pending (signoff/pending):"
