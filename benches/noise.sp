@@ -1,64 +1,38 @@
 Krevan noise: input-referred noise estimate from kT/C plus .noise, phi1 sampled charge and phi2
+.include ../spice/mdac_core.spice
 .include ../spice/classab_amp.spice
-.include ../spice/capsplit.spice
-.include switches.spice
+.include ../spice/switch_boost.spice
 .include nextload.spice
 
 * The sampled noise of a clocked circuit is estimated here from two stationary .noise runs,
 * since ngspice has no periodic noise analysis. Phi1: the charge that each gate island holds
-* when its bias switch opens is the integral of the switch current, so the current into each
-* island is sensed and the post script integrates its density over omega squared. Phi2: the
-* differential output noise of the closed loop, divided by the residue gain.
+* when its bias switch opens is the integral of the switch current, so the current at each
+* gate-bias switch's own bias port is sensed and the post script integrates its density over
+* omega squared. Phi2: the differential output noise of the closed loop, divided by the residue
+* gain. Both networks are mdac_core itself, so that an extracted core takes its place.
 
 * PHI1 NETWORK
-* mdac_core in the sampling phase with its own switch subcircuits, and a 0 V sensor between each
-* gate-bias switch and its gate island. The gates of the bootstrapped switches, which are on, are
-* held through 1 GH inductors at the level that a transient of the same booster reaches (see the
-* control block); their boost capacitors stay in circuit.
-.subckt phase1 vinp vinn platep platen sense vbn vbp vcm inputgate biasngate biaspgate resetgate vdd vss
-xinputboostp vinp inputgatep vdd vss vdd vss inputbooster
-xinputboostn vinn inputgaten vdd vss vdd vss inputbooster
-xinputp vinp platep inputgatep vss inputdevice
-xinputn vinn platen inputgaten vss inputdevice
-xarray platep ngatep pgatep voutp platen ngaten pgaten voutn vss capsplit
-xampp ngatep pgatep voutp vdd vss classab_amp
-xampn ngaten pgaten voutn vdd vss classab_amp
-xbiasboostnp vcm biasgatenp vdd vss vdd vss biasbooster
-xbiasboostnn vcm biasgatenn vdd vss vdd vss biasbooster
-xbiasboostpp vcm biasgatepp vdd vss vdd vss biasbooster
-xbiasboostpn vcm biasgatepn vdd vss vdd vss biasbooster
-xbiasnp vbn switchnp biasgatenp vss biasdevice
-xbiasnn vbn switchnn biasgatenn vss biasdevice
-xbiaspp vbp switchpp biasgatepp vss biasdevice
-xbiaspn vbp switchpn biasgatepn vss biasdevice
-vsensenp switchnp ngatep 0
-vsensepp switchpp pgatep 0
-vsensenn switchnn ngaten 0
-vsensepn switchpn pgaten 0
-xcompensatenp ngatep vss cap_cmim w=2.3u l=2.3u   ; as in mdac_core, p1b low
-xcompensatenn ngaten vss cap_cmim w=2.3u l=2.3u
-xcompensatepp pgatep vss cap_cmim w=2.3u l=2.3u
-xcompensatepn pgaten vss cap_cmim w=2.3u l=2.3u
-xresetboostp vcm resetgatep vdd vss vdd vss resetbooster
-xresetboostn vcm resetgaten vdd vss vdd vss resetbooster
-xresetp vcm voutp resetgatep vss resetdevice
-xresetn vcm voutn resetgaten vss resetdevice
-xwireplatep platep vss cparasitic c=8f   ; estimate, as in mdac_core
-xwireplaten platen vss cparasitic c=8f   ; estimate
-xwirengatep ngatep vss cparasitic c=3f   ; estimate
-xwirengaten ngaten vss cparasitic c=3f   ; estimate
-xwirepgatep pgatep vss cparasitic c=3f   ; estimate
-xwirepgaten pgaten vss cparasitic c=3f   ; estimate
-xwirevoutp voutp vss cparasitic c=8f     ; estimate
-xwirevoutn voutn vss cparasitic c=8f     ; estimate
-lholdinputp inputgatep inputgate {hold}
-lholdinputn inputgaten inputgate {hold}
-lholdbiasnp biasgatenp biasngate {hold}
-lholdbiasnn biasgatenn biasngate {hold}
-lholdbiaspp biasgatepp biaspgate {hold}
-lholdbiaspn biasgatepn biaspgate {hold}
-lholdresetp resetgatep resetgate {hold}
-lholdresetn resetgaten resetgate {hold}
+* mdac_core in the sampling phase with its boosters on, and a 0 V sensor between the bias line
+* and each gate-bias port. The switch gates are held through 1 GH inductors at the level that a
+* transient of the same booster reaches (see the control block); the boost capacitors stay in
+* circuit.
+.subckt phase1 vinp vinn sense vbn vbp vcm inputgate biasngate biaspgate resetgate vdd vss
+xboost vinp vinn vcm ginp ginn gbnp gbnn gbpp gbpn grstp grstn vdd vss vdd vss vdd vss switch_boost
+xcore vinp vinn platep platen voutp voutn ngatep ngaten pgatep pgaten bnp bnn bpp bpn vcm
++ ginp ginn gbnp gbnn gbpp gbpn grstp grstn vss vdd vss mdac_core
+vsensenp vbn bnp 0
+vsensenn vbn bnn 0
+vsensepp vbp bpp 0
+vsensepn vbp bpn 0
+lholdinputp ginp inputgate {hold}
+lholdinputn ginn inputgate {hold}
+lholdbiasnp gbnp biasngate {hold}
+lholdbiasnn gbnn biasngate {hold}
+lholdbiaspp gbpp biaspgate {hold}
+lholdbiaspn gbpn biaspgate {hold}
+lholdresetp grstp resetgate {hold}
+lholdresetn grstn resetgate {hold}
+
 * island charge: (Q_np + Q_pp - Q_nn - Q_pn), as the current of the four sensors
 hsumnp sum1 0 vsensenp 1
 hsumpp sum2 sum1 vsensepp 1
@@ -67,34 +41,14 @@ hsumpn sense sum3 vsensepn -1
 .ends phase1
 
 * PHI2 NETWORK
-* both sides in the amplification phase on the reference switches (sub-DAC level vcm) with
-* the next-stage load connected; DC held through 1 GH inductors, open above 100 kHz
+* mdac_core in the amplification phase on the reference switches (sub-DAC level vcm), every
+* switch of the core off with its gate port on vss, and the next-stage load connected. Islands
+* and outputs sit at their DC point through 1 GH inductors, open above 100 kHz.
 .subckt phase2 outp outn refp refn vbn vbp vcm inputgate vdd vss
-xarray platep ngatep pgatep outp platen ngaten pgaten outn vss capsplit
-xampp ngatep pgatep outp vdd vss classab_amp
-xampn ngaten pgaten outn vdd vss classab_amp
+xcore vcm vcm platep platen outp outn ngatep ngaten pgatep pgaten vbn vbn vbp vbp vcm
++ vss vss vss vss vss vss vss vss vdd vdd vss mdac_core
 xreferencep refp platep vdd vss vdd vss tgate wn=40u wp=40u ngn=10 ngp=10   ; sub-DAC switch, about 150 ohm at tt
 xreferencen refn platen vdd vss vdd vss tgate wn=40u wp=40u ngn=10 ngp=10
-xinputp vcm platep vss vdd vdd vss inputswitch
-xinputn vcm platen vss vdd vdd vss inputswitch
-xbiasnp vbn ngatep vcm vss vdd vdd vss biasswitch
-xbiasnn vbn ngaten vcm vss vdd vdd vss biasswitch
-xbiaspp vbp pgatep vcm vss vdd vdd vss biasswitch
-xbiaspn vbp pgaten vcm vss vdd vdd vss biasswitch
-xcompensatenp ngatep vdd cap_cmim w=2.3u l=2.3u   ; as in mdac_core, p1b high
-xcompensatenn ngaten vdd cap_cmim w=2.3u l=2.3u
-xcompensatepp pgatep vdd cap_cmim w=2.3u l=2.3u
-xcompensatepn pgaten vdd cap_cmim w=2.3u l=2.3u
-xresetp vcm outp vss vdd vdd vss resetswitch
-xresetn vcm outn vss vdd vdd vss resetswitch
-xwireplatep platep vss cparasitic c=8f   ; estimate, as in mdac_core
-xwireplaten platen vss cparasitic c=8f   ; estimate
-xwirengatep ngatep vss cparasitic c=3f   ; estimate
-xwirengaten ngaten vss cparasitic c=3f   ; estimate
-xwirepgatep pgatep vss cparasitic c=3f   ; estimate
-xwirepgaten pgaten vss cparasitic c=3f   ; estimate
-xwireoutp outp vss cparasitic c=8f       ; estimate
-xwireoutn outn vss cparasitic c=8f       ; estimate
 
 * next-stage load, connected: its input switch on, its hold switches off
 xloadboostp outp loadgatep vdd vss vdd vss inputbooster
@@ -136,11 +90,11 @@ rrefp refsource refp 10
 rrefn refbar refn 10
 
 * GATE BIAS
-* Diode-connected copies of the amplifier carrying 230 uA
+* Diode-connected copies of the amplifier carrying its 345 uA
 xbiasn vbnraw vdd vbnraw vdd 0 classab_amp
-ibiasn vdd vbnraw 230u
+ibiasn vdd vbnraw 345u
 xbiasp 0 vbpraw vbpraw vdd 0 classab_amp
-ibiasp vbpraw 0 230u
+ibiasp vbpraw 0 345u
 rbn vbnraw vbn 100
 rbp vbpraw vbp 100
 cbn vbn 0 10p
@@ -158,25 +112,25 @@ xlevelinputdevice vcm levelinputload levelinput 0 inputdevice
 xlevelinputload levelinputload 0 nextcs
 xlevelbiasn vcm levelbiasn boosten boostenb vdd 0 biasbooster
 xlevelbiasndevice vbn levelbiasnisland levelbiasn 0 biasdevice
-clevelbiasn levelbiasnisland 0 400f
+clevelbiasn levelbiasnisland 0 560f
 xlevelbiasp vcm levelbiasp boosten boostenb vdd 0 biasbooster
 xlevelbiaspdevice vbp levelbiaspisland levelbiasp 0 biasdevice
-clevelbiasp levelbiaspisland 0 400f
+clevelbiasp levelbiaspisland 0 560f
 xlevelreset vcm levelreset boosten boostenb vdd 0 resetbooster
 xlevelresetdevice vcm levelresetout levelreset 0 resetdevice
-clevelreset levelresetout 0 700f
+clevelreset levelresetout 0 950f
 vinputgate inputgate 0 {vdd/2+vdd}
 vbiasngate biasngate 0 {vdd/2+vdd}
 vbiaspgate biaspgate 0 {vdd/2+vdd}
 vresetgate resetgate 0 {vdd/2+vdd}
 
-xsample vinp vinn platep platen sense vbn vbp vcm inputgate biasngate biaspgate resetgate vdd 0 phase1
+xsample vinp vinn sense vbn vbp vcm inputgate biasngate biaspgate resetgate vdd 0 phase1
 xamplify outp outn refp refn vbn vbp vcm inputgate vdd 0 phase2
 
 * UNIT CAPACITOR
 * measured at the corner, to refer the island charge to the input
 vunit unit 0 dc 0 ac 1
-xunit unit 0 cap_cmim w=4.7u l=4.7u
+xunit unit 0 cap_cmim w=5.6u l=5.6u
 
 .control
 set num_threads=1

@@ -1,8 +1,9 @@
 * Junction areas and perimeters are left to the kit, which computes them when as/ad are 0
 
-* Each replica device is five fingers of the inverter's own device in series: 1/20 of its W/L.
-* A single narrow device at 1/23 of the width would track the inverter's fingers badly (55 uA
-* of imbalance in the inverter at tt with the first cut's 3 um fingers).
+* Each replica device is five fingers of the inverter's own device in series: 1/30 of the W/L of
+* the six-finger inverter, so the bench's 10 uA sets about 345 uA a side. A single narrow device
+* would track the inverter's fingers badly (55 uA of imbalance in the inverter at tt with the
+* first cut's 3 um fingers).
 .subckt replica_nmos d g s b
 x1 d g m1 b sg13_lv_nmos w=4u l=0.2u ng=1    ; one finger of the inverter NMOS
 x2 m1 g m2 b sg13_lv_nmos w=4u l=0.2u ng=1

@@ -30,7 +30,7 @@ xbiaspn bpn pgaten gbpn vss biasdevice
 * The bias switches release about 10 fC onto each island when they open, which would lift the
 * output common mode by 0.1 V in phi2 and compress the residue at full swing. Each island takes
 * back a fixed charge from p1b rising at the end of phi1, when the islands already float.
-xcompensatenp ngatep p1b cap_cmim w=2.3u l=2.3u   ; 8 fF: phi2 output common mode about 20 mV below vcm at tt
+xcompensatenp ngatep p1b cap_cmim w=2.3u l=2.3u   ; 8 fF: phi2 output common mode about 10 mV below vcm at tt
 xcompensatenn ngaten p1b cap_cmim w=2.3u l=2.3u
 xcompensatepp pgatep p1b cap_cmim w=2.3u l=2.3u
 xcompensatepn pgaten p1b cap_cmim w=2.3u l=2.3u

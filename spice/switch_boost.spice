@@ -33,7 +33,7 @@ xdischarge middle enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 .ends booster
 
 .subckt inputbooster a gate en enb vdd vss
-xbooster a gate en enb vdd vss booster cside=11u   ; 180 fF against 25 fF on the gate: vgs 0.8 vdd
+xbooster a gate en enb vdd vss booster cside=13u   ; 253 fF against 37 fF on the gate: vgs 0.8 vdd
 .ends inputbooster
 
 * The gate-bias boosters take their reference from vcm, not from the bias line: referenced to
@@ -41,11 +41,11 @@ xbooster a gate en enb vdd vss booster cside=11u   ; 180 fF against 25 fF on the
 * pulled vbn and vbp down by 80 and 230 mV over 25 conversions. At ss_cold the bias levels are
 * 0.45 and 0.57 V, at or below vcm, where the vcm reference gives the same drive or more.
 .subckt biasbooster a gate en enb vdd vss
-xbooster a gate en enb vdd vss booster cside=10u   ; 150 fF against 35 fF on the gate
+xbooster a gate en enb vdd vss booster cside=13u   ; 253 fF against 50 fF on the gate
 .ends biasbooster
 
 .subckt resetbooster a gate en enb vdd vss
-xbooster a gate en enb vdd vss booster cside=12u   ; 216 fF against 35 fF on the gate
+xbooster a gate en enb vdd vss booster cside=13u   ; 253 fF against 50 fF on the gate
 .ends resetbooster
 
 * The eight boosters of mdac_core's switches. They stay outside the drawn core, so that every

@@ -54,10 +54,10 @@ def grouped(powers, groups):
 frequency, powers, total = device_powers(folder / "phase1.txt")
 omega = 2 * np.pi * frequency
 groups = [
-    ("input_switch", [".xsample.xinput", "rsource"]),
-    ("gate_switch", [".xsample.xbias"]),
-    ("amplifier_frozen", [".xsample.xamp"]),
-    ("reset_switch", [".xsample.xreset"]),
+    ("input_switch", [".xsample.xcore.xinput", ".xsample.xboost.xinput", "rsource"]),
+    ("gate_switch", [".xsample.xcore.xbias", ".xsample.xboost.xbias"]),
+    ("amplifier_frozen", [".xsample.xcore.xamp"]),
+    ("reset_switch", [".xsample.xcore.xreset", ".xsample.xboost.xreset"]),
     ("bias_line", [".xbiasn.", ".xbiasp.", "rbn", "rbp", "ibias"]),
 ]
 phase1 = {}
@@ -69,10 +69,10 @@ phase1_total = np.sqrt(np.trapezoid(total / omega ** 2, frequency)) / cs
 # PHI2: differential output noise of the closed loop over the residue gain
 frequency, powers, total = device_powers(folder / "phase2.txt")
 groups = [
-    ("amplifier", [".xamplify.xamp"]),
+    ("amplifier", [".xamplify.xcore.xamp"]),
     ("reference_switch", [".xamplify.xreference", "rref"]),
     ("load_switch", [".xamplify.xload"]),
-    ("off_switches", [".xamplify.xinput", ".xamplify.xbias", ".xamplify.xreset"]),
+    ("off_switches", [".xamplify.xcore.xinput", ".xamplify.xcore.xbias", ".xamplify.xcore.xreset"]),
 ]
 phase2 = {}
 for group, density in grouped(powers, groups).items():
