@@ -27,9 +27,11 @@ xbiaspp bpp pgatep gbpp vss biasdevice
 xbiaspn bpn pgaten gbpn vss biasdevice
 
 * INJECTION COMPENSATION
-* The bias switches release about 10 fC onto each island when they open, which would lift the
-* output common mode by 0.1 V in phi2 and compress the residue at full swing. Each island takes
-* back a fixed charge from p1b rising at the end of phi1, when the islands already float.
+* The bias switches release their channel charge onto each island when they open (about 10 fC at
+* 16 um, in proportion to width), which would lift the output common mode by 0.1 V in phi2 and
+* compress the residue at full swing. Each island takes back a fixed charge from p1b rising at
+* the end of phi1, when the islands already float. With the 24 um switches and the larger islands
+* the 8 fF still holds the common mode, so it is kept.
 xcompensatenp ngatep p1b cap_cmim w=2.3u l=2.3u   ; 8 fF: phi2 output common mode about 10 mV below vcm at tt
 xcompensatenn ngaten p1b cap_cmim w=2.3u l=2.3u
 xcompensatepp pgatep p1b cap_cmim w=2.3u l=2.3u

@@ -15,7 +15,7 @@ folder = Path(os.environ["SIGNOFF_DIR"])
 scale = wrdata.read(folder / "scale.txt")
 unit_cap = float(scale["unit_cap"][0])
 gain = float(scale["gain"][0])
-if not 20e-15 < unit_cap < 50e-15 or not 1.0 < gain < 3.0:
+if not 30e-15 < unit_cap < 65e-15 or not 1.0 < gain < 3.0:
     sys.exit(f"noise: unit cap {unit_cap:.3g} F or residue gain {gain:.3g} is out of range")
 cs = CS_UNITS * unit_cap
 
@@ -51,6 +51,8 @@ def grouped(powers, groups):
 
 # PHI1: island charge, (Q_np + Q_pp - Q_nn - Q_pn) / Cs referred to the differential input,
 # counting the two gates of a side with equal weight
+# The groups match the schematic's instance names. An extracted core renames its devices, so its
+# terms fall under "other"; the phase totals and vn_in_uv do not depend on the names.
 frequency, powers, total = device_powers(folder / "phase1.txt")
 omega = 2 * np.pi * frequency
 groups = [
