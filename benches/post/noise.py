@@ -15,7 +15,7 @@ folder = Path(os.environ["SIGNOFF_DIR"])
 scale = wrdata.read(folder / "scale.txt")
 unit_cap = float(scale["unit_cap"][0])
 gain = float(scale["gain"][0])
-if not 20e-15 < unit_cap < 50e-15 or not 1.0 < gain < 3.0:
+if not 30e-15 < unit_cap < 65e-15 or not 1.0 < gain < 3.0:
     sys.exit(f"noise: unit cap {unit_cap:.3g} F or residue gain {gain:.3g} is out of range")
 cs = CS_UNITS * unit_cap
 
@@ -51,13 +51,15 @@ def grouped(powers, groups):
 
 # PHI1: island charge, (Q_np + Q_pp - Q_nn - Q_pn) / Cs referred to the differential input,
 # counting the two gates of a side with equal weight
+# The groups match the schematic's instance names. An extracted core renames its devices, so its
+# terms fall under "other"; the phase totals and vn_in_uv do not depend on the names.
 frequency, powers, total = device_powers(folder / "phase1.txt")
 omega = 2 * np.pi * frequency
 groups = [
-    ("input_switch", [".xsample.xinput", "rsource"]),
-    ("gate_switch", [".xsample.xbias"]),
-    ("amplifier_frozen", [".xsample.xamp"]),
-    ("reset_switch", [".xsample.xreset"]),
+    ("input_switch", [".xsample.xcore.xinput", ".xsample.xboost.xinput", "rsource"]),
+    ("gate_switch", [".xsample.xcore.xbias", ".xsample.xboost.xbias"]),
+    ("amplifier_frozen", [".xsample.xcore.xamp"]),
+    ("reset_switch", [".xsample.xcore.xreset", ".xsample.xboost.xreset"]),
     ("bias_line", [".xbiasn.", ".xbiasp.", "rbn", "rbp", "ibias"]),
 ]
 phase1 = {}
@@ -69,10 +71,10 @@ phase1_total = np.sqrt(np.trapezoid(total / omega ** 2, frequency)) / cs
 # PHI2: differential output noise of the closed loop over the residue gain
 frequency, powers, total = device_powers(folder / "phase2.txt")
 groups = [
-    ("amplifier", [".xamplify.xamp"]),
+    ("amplifier", [".xamplify.xcore.xamp"]),
     ("reference_switch", [".xamplify.xreference", "rref"]),
     ("load_switch", [".xamplify.xload"]),
-    ("off_switches", [".xamplify.xinput", ".xamplify.xbias", ".xamplify.xreset"]),
+    ("off_switches", [".xamplify.xcore.xinput", ".xamplify.xcore.xbias", ".xamplify.xcore.xreset"]),
 ]
 phase2 = {}
 for group, density in grouped(powers, groups).items():
