@@ -31,11 +31,11 @@ xloadp voutp vss nextcs
 xloadn voutn vss nextcs
 
 * GATE BIAS
-* Diode-connected copies of the amplifier carrying 230 uA
+* Diode-connected copies of the amplifier carrying 345 uA
 xbiasn vbnraw vdd vbnraw vdd 0 classab_amp
-ibiasn vdd vbnraw 230u
+ibiasn vdd vbnraw 345u
 xbiasp 0 vbpraw vbpraw vdd 0 classab_amp
-ibiasp vbpraw 0 230u
+ibiasp vbpraw 0 345u
 rbn vbnraw vbn 100
 rbp vbpraw vbp 100
 cbn vbn 0 10p

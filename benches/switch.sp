@@ -16,9 +16,9 @@ rsourcen sourcen vinn 25
 vcmsource cmsource 0 {vdd/2}
 rcm cmsource vcm 10
 xbiasn vbnraw vdd vbnraw vdd 0 classab_amp
-ibiasn vdd vbnraw 230u
+ibiasn vdd vbnraw 345u
 xbiasp 0 vbpraw vbpraw vdd 0 classab_amp
-ibiasp vbpraw 0 230u
+ibiasp vbpraw 0 345u
 rbn vbnraw vbn 100
 rbp vbpraw vbp 100
 cbn vbn 0 10p

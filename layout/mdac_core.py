@@ -14,15 +14,15 @@ GDS = ROOT / "build/layout/mdac_core.gds"
 PNG = ROOT / "doc/mdac_core_layout.png"
 
 # SIZES (um)
-UNIT_CAP = 4.7                  # cap_cmim unit edge
+UNIT_CAP = 5.6                  # cap_cmim unit edge
 COMPENSATION_CAP = 2.3          # injection compensation cap edge
 AMP_LENGTH = 0.2
-AMP_FINGERS = 4
+AMP_FINGERS = 6
 AMP_NMOS_FINGER = 4.0           # finger width
 AMP_PMOS_FINGER = 7.0
-INPUT_SWITCH = (12.0, 0.13, 2)  # total width, length, fingers
-BIAS_SWITCH = (16.0, 0.13, 4)
-RESET_SWITCH = (16.0, 0.13, 4)
+INPUT_SWITCH = (18.0, 0.13, 3)  # total width, length, fingers
+BIAS_SWITCH = (24.0, 0.13, 6)
+RESET_SWITCH = (24.0, 0.13, 6)
 
 # ARRAY
 CAP_GAP = 2.0                   # MIM to MIM; 0.8 between bottom plates keeps plate to vout coupling down

@@ -18,60 +18,60 @@
 xinput vin plate ginput vss inputdevice   ; as in mdac_core
 
 * SAMPLING CAPACITOR CS, 14 units
-xcs1 sum plate cap_cmim w=4.7u l=4.7u
-xcs2 sum plate cap_cmim w=4.7u l=4.7u
-xcs3 sum plate cap_cmim w=4.7u l=4.7u
-xcs4 sum plate cap_cmim w=4.7u l=4.7u
-xcs5 sum plate cap_cmim w=4.7u l=4.7u
-xcs6 sum plate cap_cmim w=4.7u l=4.7u
-xcs7 sum plate cap_cmim w=4.7u l=4.7u
-xcs8 sum plate cap_cmim w=4.7u l=4.7u
-xcs9 sum plate cap_cmim w=4.7u l=4.7u
-xcs10 sum plate cap_cmim w=4.7u l=4.7u
-xcs11 sum plate cap_cmim w=4.7u l=4.7u
-xcs12 sum plate cap_cmim w=4.7u l=4.7u
-xcs13 sum plate cap_cmim w=4.7u l=4.7u
-xcs14 sum plate cap_cmim w=4.7u l=4.7u
+xcs1 sum plate cap_cmim w=5.6u l=5.6u
+xcs2 sum plate cap_cmim w=5.6u l=5.6u
+xcs3 sum plate cap_cmim w=5.6u l=5.6u
+xcs4 sum plate cap_cmim w=5.6u l=5.6u
+xcs5 sum plate cap_cmim w=5.6u l=5.6u
+xcs6 sum plate cap_cmim w=5.6u l=5.6u
+xcs7 sum plate cap_cmim w=5.6u l=5.6u
+xcs8 sum plate cap_cmim w=5.6u l=5.6u
+xcs9 sum plate cap_cmim w=5.6u l=5.6u
+xcs10 sum plate cap_cmim w=5.6u l=5.6u
+xcs11 sum plate cap_cmim w=5.6u l=5.6u
+xcs12 sum plate cap_cmim w=5.6u l=5.6u
+xcs13 sum plate cap_cmim w=5.6u l=5.6u
+xcs14 sum plate cap_cmim w=5.6u l=5.6u
 
 * FEEDBACK CAPACITOR CF, 6 units
-xcf1 sum out cap_cmim w=4.7u l=4.7u
-xcf2 sum out cap_cmim w=4.7u l=4.7u
-xcf3 sum out cap_cmim w=4.7u l=4.7u
-xcf4 sum out cap_cmim w=4.7u l=4.7u
-xcf5 sum out cap_cmim w=4.7u l=4.7u
-xcf6 sum out cap_cmim w=4.7u l=4.7u
+xcf1 sum out cap_cmim w=5.6u l=5.6u
+xcf2 sum out cap_cmim w=5.6u l=5.6u
+xcf3 sum out cap_cmim w=5.6u l=5.6u
+xcf4 sum out cap_cmim w=5.6u l=5.6u
+xcf5 sum out cap_cmim w=5.6u l=5.6u
+xcf6 sum out cap_cmim w=5.6u l=5.6u
 
 * LEVEL SHIFTER TO THE NMOS GATE, 14 units, bottom plates on the summing node
-xlsn1 ngate sum cap_cmim w=4.7u l=4.7u
-xlsn2 ngate sum cap_cmim w=4.7u l=4.7u
-xlsn3 ngate sum cap_cmim w=4.7u l=4.7u
-xlsn4 ngate sum cap_cmim w=4.7u l=4.7u
-xlsn5 ngate sum cap_cmim w=4.7u l=4.7u
-xlsn6 ngate sum cap_cmim w=4.7u l=4.7u
-xlsn7 ngate sum cap_cmim w=4.7u l=4.7u
-xlsn8 ngate sum cap_cmim w=4.7u l=4.7u
-xlsn9 ngate sum cap_cmim w=4.7u l=4.7u
-xlsn10 ngate sum cap_cmim w=4.7u l=4.7u
-xlsn11 ngate sum cap_cmim w=4.7u l=4.7u
-xlsn12 ngate sum cap_cmim w=4.7u l=4.7u
-xlsn13 ngate sum cap_cmim w=4.7u l=4.7u
-xlsn14 ngate sum cap_cmim w=4.7u l=4.7u
+xlsn1 ngate sum cap_cmim w=5.6u l=5.6u
+xlsn2 ngate sum cap_cmim w=5.6u l=5.6u
+xlsn3 ngate sum cap_cmim w=5.6u l=5.6u
+xlsn4 ngate sum cap_cmim w=5.6u l=5.6u
+xlsn5 ngate sum cap_cmim w=5.6u l=5.6u
+xlsn6 ngate sum cap_cmim w=5.6u l=5.6u
+xlsn7 ngate sum cap_cmim w=5.6u l=5.6u
+xlsn8 ngate sum cap_cmim w=5.6u l=5.6u
+xlsn9 ngate sum cap_cmim w=5.6u l=5.6u
+xlsn10 ngate sum cap_cmim w=5.6u l=5.6u
+xlsn11 ngate sum cap_cmim w=5.6u l=5.6u
+xlsn12 ngate sum cap_cmim w=5.6u l=5.6u
+xlsn13 ngate sum cap_cmim w=5.6u l=5.6u
+xlsn14 ngate sum cap_cmim w=5.6u l=5.6u
 
 * LEVEL SHIFTER TO THE PMOS GATE, 14 units
-xlsp1 pgate sum cap_cmim w=4.7u l=4.7u
-xlsp2 pgate sum cap_cmim w=4.7u l=4.7u
-xlsp3 pgate sum cap_cmim w=4.7u l=4.7u
-xlsp4 pgate sum cap_cmim w=4.7u l=4.7u
-xlsp5 pgate sum cap_cmim w=4.7u l=4.7u
-xlsp6 pgate sum cap_cmim w=4.7u l=4.7u
-xlsp7 pgate sum cap_cmim w=4.7u l=4.7u
-xlsp8 pgate sum cap_cmim w=4.7u l=4.7u
-xlsp9 pgate sum cap_cmim w=4.7u l=4.7u
-xlsp10 pgate sum cap_cmim w=4.7u l=4.7u
-xlsp11 pgate sum cap_cmim w=4.7u l=4.7u
-xlsp12 pgate sum cap_cmim w=4.7u l=4.7u
-xlsp13 pgate sum cap_cmim w=4.7u l=4.7u
-xlsp14 pgate sum cap_cmim w=4.7u l=4.7u
+xlsp1 pgate sum cap_cmim w=5.6u l=5.6u
+xlsp2 pgate sum cap_cmim w=5.6u l=5.6u
+xlsp3 pgate sum cap_cmim w=5.6u l=5.6u
+xlsp4 pgate sum cap_cmim w=5.6u l=5.6u
+xlsp5 pgate sum cap_cmim w=5.6u l=5.6u
+xlsp6 pgate sum cap_cmim w=5.6u l=5.6u
+xlsp7 pgate sum cap_cmim w=5.6u l=5.6u
+xlsp8 pgate sum cap_cmim w=5.6u l=5.6u
+xlsp9 pgate sum cap_cmim w=5.6u l=5.6u
+xlsp10 pgate sum cap_cmim w=5.6u l=5.6u
+xlsp11 pgate sum cap_cmim w=5.6u l=5.6u
+xlsp12 pgate sum cap_cmim w=5.6u l=5.6u
+xlsp13 pgate sum cap_cmim w=5.6u l=5.6u
+xlsp14 pgate sum cap_cmim w=5.6u l=5.6u
 
 * AMPLIFIER
 xamp ngate pgate amp vdd vss classab_amp
