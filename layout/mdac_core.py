@@ -25,31 +25,39 @@ BIAS_SWITCH = (24.0, 0.13, 6)
 RESET_SWITCH = (24.0, 0.13, 6)
 
 # ARRAY
-CAP_GAP = 2.0                   # MIM to MIM; 0.8 between bottom plates keeps plate to vout coupling down
+CAP_GAP = 2.0                   # MIM to MIM, so 0.8 between bottom plates
 PITCH = UNIT_CAP + CAP_GAP
 COLUMNS, ROWS = 12, 6           # 4 x 10 core inside a ring of dummies
 RING = 2.4                      # dummy ring beyond the outer MIM edges
-STRAP_OFFSET = 1.5              # bottom-plate straps, below (plate) and above (vout) a row's centre
-STRAP_WIDTH = 0.4               # narrow, since each passes under the other net's units
+PLATE_EDGE = 0.6                # bottom plate beyond the MIM
+VIA_OFFSET = 1.5                # Via4 from a unit's centre towards its exit
+SPUR_WIDTH = 0.4                # Metal4 from a unit to its collector or exit
 
 # Core pattern of side p by row and by column counted from the axis: Cs to the plate, Cf to
 # the output. The NMOS gate takes the two middle rows and the PMOS gate the outer ones, so each
 # row's top plates are one net and both gate groups are centred on the array's middle.
+# Bottom plates of one net that touch are joined on Metal5. Two plates 0.8 um apart couple
+# about 0.44 fF, so the six Cf units form one island (nine edges against Cs) that still
+# reaches both gate groups' middle columns; it leaves through the bottom dummy row and the
+# plate units through the top one, so no bottom-plate wire passes under a unit of the other net.
 GATE_OF_ROW = {1: "pgate", 2: "ngate", 3: "ngate", 4: "pgate"}
-FEEDBACK_UNITS = {(1, 1), (1, 3), (4, 2), (3, 1), (3, 3), (2, 2)}
+FEEDBACK_UNITS = {(1, 2), (1, 3), (4, 2), (2, 2), (2, 3), (3, 2)}
+OUTPUT_EXIT = 3                 # column of the row-1 Cf unit that takes the output down
 
 # Metal tracks left of the array (side p), as distances from the ring's outer edge
 PLATE_TRACK = 1.5
-OUTPUT_TRACK = 3.0
 NGATE_TRACK = 6.0
 PGATE_TRACK = 10.5
-P1B_TRACK = 13.0
-VCM_TRACK = 14.5
-VDD_TRACK = 16.0
-SHIELD_TRACKS = (4.5, 8.25, 11.75)  # vss on both sides of each gate track
-DEVICE_EDGE = 18.0              # right edge of the transistor column
+P1B_TRACK = 14.0
+DEVICE_EDGE = 16.5              # right edge of the switch column
 TRACK = 1.0                     # Metal3 track width
-DEVICE_GAP = 2.0
+GATE_RUN = 1.3                  # NMOS gate run above the PMOS gate bar, under the amplifiers' row
+
+# Amplifier row under the array (side p): PMOS, NMOS and reset switch from the outside in
+AMP_DROP = 2.5                  # ring's lower edge to the gate bars
+AMP_START = 2.6                 # NMOS gate track to the PMOS device
+AMP_GAP = 2.5
+BUS_GAP = 1.5
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
@@ -169,33 +177,107 @@ def draw_array(drawing):
     return left, bottom
 
 
-def draw_side(drawing, ring_left, names):
-    """Core straps, tracks, devices and labels of one side, drawn as side p."""
+def unit_x(k):
+    """Centre of the side-p core column k counted from the axis."""
+    return column_x(COLUMNS // 2 - 1 - k)
+
+
+def bottom_net(row, k):
+    return "vout" if (row, k) in FEEDBACK_UNITS else "plate"
+
+
+def draw_device(drawing, cell, spec, x, y):
+    """One MOS PCell with its gate bar, source bar and drain pads; returns the terminals."""
+    kind, width, length, fingers = spec
+    strips = drawing.shapes(cell, "m1")
+    poly = drawing.shapes(cell, "poly")
+    finger = width / fingers
+    device_width = strips[-1][2] + 0.07
+    drawing.place(cell, x, y)
+
+    # gate
+    gate_y = y + finger + 0.37
+    drawing.box("poly", x + poly[0][0], y + finger + 0.18, x + poly[-1][2], y + finger + 0.56)
+    count = max(1, int((poly[-1][2] - poly[0][0] - 0.1) / 0.36))
+    start = x + (poly[0][0] + poly[-1][2]) / 2 - (count - 1) * 0.18
+    for i in range(count):
+        drawing.box("cont", start + i * 0.36 - 0.08, gate_y - 0.08, start + i * 0.36 + 0.08, gate_y + 0.08)
+    drawing.box("m1", x + poly[0][0] - 0.05, gate_y - 0.13, x + poly[-1][2] + 0.05, gate_y + 0.13)
+
+    # source and drain strips
+    drains = strips[1::2]
+    sources = strips[0::2]
+    for left, _, right, _ in sources:
+        drawing.box("m1", x + left, y - 0.55, x + right, y + 0.1)
+    source_y = y - 0.4
+    drawing.box("m1", x + sources[0][0], source_y - 0.15, x + sources[-1][2], source_y + 0.15)
+    drain_y = y + finger / 2
+    for left, _, right, _ in drains:
+        middle = x + (left + right) / 2
+        drawing.box("m1", middle - 0.145, drain_y - 0.25, middle + 0.145, drain_y + 0.25)
+        drawing.box("v1", middle - 0.095, drain_y - 0.095, middle + 0.095, drain_y + 0.095)
+    drain_left = x + (drains[0][0] + drains[0][2]) / 2 - 0.25
+    drain_right = x + (drains[-1][0] + drains[-1][2]) / 2 + 0.25
+    drawing.box("m2", drain_left, drain_y - 0.25, drain_right, drain_y + 0.25)
+
+    # bulk
+    if kind == "pmos":
+        # n-well tie drawn by hand: the ntap1 PCell's own buried layer trips NBL.a here
+        drawing.box("activ", x - 2.0, source_y - 0.75, x - 1.0, source_y + 0.75)
+        for i in range(2):
+            for j in range(4):
+                cx, cy = x - 1.67 + i * 0.34, source_y - 0.51 + j * 0.34
+                drawing.box("cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
+        drawing.box("m1", x - 1.9, source_y - 0.65, x - 1.1, source_y + 0.65)
+        drawing.box("nwell", x - 2.3, y - 1.5, x + device_width + 0.31, y + finger + 0.9)
+        drawing.box("m1", x - 1.5, source_y - 0.15, x + sources[0][2], source_y + 0.15)
+    return {
+        "width": device_width, "finger": finger,
+        "gate": (gate_y, x + poly[0][0], x + poly[-1][2]),
+        "drain": (drain_y, drain_left, drain_right),
+        "source": (source_y, x + sources[0][0], x + sources[-1][2]),
+    }
+
+
+def draw_side(drawing, ring_left, ring_bottom, names):
+    """Core wiring, tracks, switches and amplifiers of one side, drawn as side p."""
     x0 = ring_left
     half = UNIT_CAP / 2
-    inner_end = column_x(COLUMNS // 2 - 1) + half
+    plate_half = half + PLATE_EDGE
     track = {net: x0 - offset for net, offset in (
-        ("plate", PLATE_TRACK), ("vout", OUTPUT_TRACK), ("ngate", NGATE_TRACK), ("pgate", PGATE_TRACK),
-        ("p1b", P1B_TRACK), ("vcm", VCM_TRACK), ("vdd", VDD_TRACK))}
+        ("plate", PLATE_TRACK), ("ngate", NGATE_TRACK), ("pgate", PGATE_TRACK), ("p1b", P1B_TRACK))}
+    reach = {net: [] for net in track}
+    sides = COLUMNS // 2 - 1
 
-    # BOTTOM PLATE STRAPS
+    # BOTTOM PLATES
+    # Touching plates of one net are filled across their gap on Metal5
     for row in GATE_OF_ROW:
-        y = row_y(row)
-        for net, dy in (("plate", -STRAP_OFFSET), ("vout", STRAP_OFFSET)):
-            drawing.box("m4", track[net] - TRACK / 2, y + dy - STRAP_WIDTH / 2, inner_end, y + dy + STRAP_WIDTH / 2)
-            drawing.via("m3", track[net], y + dy, 2, 2)
-        for k in range(COLUMNS // 2 - 1):
-            x = column_x(COLUMNS // 2 - 1 - k)
-            dy = STRAP_OFFSET if (row, k) in FEEDBACK_UNITS else -STRAP_OFFSET
-            drawing.via("m4", x, y + dy, 3, 1)
+        for k in range(sides):
+            x, y = unit_x(k), row_y(row)
+            if k + 1 < sides and bottom_net(row, k + 1) == bottom_net(row, k):
+                drawing.box("m5", x - PITCH + plate_half, y - plate_half, x - plate_half, y + plate_half)
+            if row + 1 in GATE_OF_ROW and bottom_net(row + 1, k) == bottom_net(row, k):
+                drawing.box("m5", x - plate_half, y + plate_half, x + plate_half, y + PITCH - plate_half)
+
+    # plate collector under the top dummy row, one spur to each plate unit of row 4
+    top_row = max(GATE_OF_ROW)
+    collector_y = row_y(top_row + 1)
+    spurs = [k for k in range(sides) if bottom_net(top_row, k) == "plate"]
+    for k in spurs:
+        x = unit_x(k)
+        drawing.box("m4", x - SPUR_WIDTH / 2, row_y(top_row) + VIA_OFFSET, x + SPUR_WIDTH / 2, collector_y)
+        drawing.via("m4", x, row_y(top_row) + VIA_OFFSET, 3, 1)
+    drawing.box("m4", track["plate"] - TRACK / 2, collector_y - SPUR_WIDTH / 2,
+                unit_x(min(spurs)) + SPUR_WIDTH / 2, collector_y + SPUR_WIDTH / 2)
+    drawing.via("m3", track["plate"], collector_y, 2, 2)
+    reach["plate"].append(collector_y)
 
     # TOP PLATE STRAPS
     for row, gate in GATE_OF_ROW.items():
         y = row_y(row)
-        drawing.box("tm2", track[gate] - 1.0, y - 1.0, column_x(COLUMNS // 2 - 1) + 1.0, y + 1.0)
-        for k in range(COLUMNS // 2 - 1):
-            drawing.box("tv2", column_x(COLUMNS // 2 - 1 - k) - 0.45, y - 0.45,
-                        column_x(COLUMNS // 2 - 1 - k) + 0.45, y + 0.45)
+        drawing.box("tm2", track[gate] - 1.0, y - 1.0, unit_x(0) + 1.0, y + 1.0)
+        for k in range(sides):
+            drawing.box("tv2", unit_x(k) - 0.45, y - 0.45, unit_x(k) + 0.45, y + 0.45)
 
     # GATE TRUNKS AND COMPENSATION CAPS
     # The NMOS gate trunk fits between the PMOS gate straps of rows 1 and 4, which pass it on
@@ -207,136 +289,143 @@ def draw_side(drawing, ring_left, names):
         x = track[gate]
         drawing.box("tm2", x - 1.0, low - 1.0, x + 1.0, high + 1.0)
         drawing.stack("m3", "tm2", x, low)
+        reach[gate].append(low)
         drawing.place(compensation, x - COMPENSATION_CAP / 2, cap_y - COMPENSATION_CAP / 2)
         drawing.box("tm1", x - 1.0, cap_y - 1.0, x + 1.0, cap_y + 1.0)
         drawing.box("tv2", x - 0.45, cap_y - 0.45, x + 0.45, cap_y + 0.45)
     cap_half = COMPENSATION_CAP / 2 + 0.6
     drawing.box("m5", track["p1b"] - 1.0, cap_y - cap_half, track["ngate"] + cap_half, cap_y + cap_half)
     drawing.stack("m3", "m5", track["p1b"], cap_y)
+    reach["p1b"].append(cap_y)
 
-    # TRANSISTORS
-    # Each device: gate on a Metal1 bar above, source on a Metal1 bar below, drain on a Metal2
-    # bar across the middle; a Metal2 stub takes each routed terminal right to its track.
-    amp_n = ("nmos", AMP_NMOS_FINGER * AMP_FINGERS, AMP_LENGTH, AMP_FINGERS)
-    amp_p = ("pmos", AMP_PMOS_FINGER * AMP_FINGERS, AMP_LENGTH, AMP_FINGERS)
-    devices = [  # device, gate, drain, source
-        (amp_p, "pgate", "vout", "vdd"),
-        (amp_n, "ngate", "vout", "vss"),
-        (("nmos", *BIAS_SWITCH), names["gbn"], "ngate", names["bn"]),
-        (("nmos", *BIAS_SWITCH), names["gbp"], "pgate", names["bp"]),
-        (("nmos", *RESET_SWITCH), names["grst"], "vout", "vcm"),
-        (("nmos", *INPUT_SWITCH), names["gin"], names["vin"], "plate"),
+    # SWITCH COLUMN
+    # Input switch at the top beside the plate collector, each gate-bias switch just under
+    # its trunk's lower end so that the gate tracks only run down to the amplifiers
+    edge = x0 - DEVICE_EDGE
+    column = [  # device, gate, drain, source, lower edge
+        (("nmos", *INPUT_SWITCH), names["gin"], names["vin"], "plate", None),
+        (("nmos", *BIAS_SWITCH), names["gbn"], "ngate", names["bn"], spans["ngate"][0] - 4.0),
+        (("nmos", *BIAS_SWITCH), names["gbp"], "pgate", names["bp"], spans["pgate"][0] - 4.0),
     ]
     cells = [drawing.pcell(kind, w=f"{snap(width)}u", l=f"{length}u", ng=fingers)
-             for (kind, width, length, fingers), *_ in devices]
-    edge = x0 - DEVICE_EDGE
-    tap_x = edge - max(drawing.shapes(cell, "m1")[-1][2] for cell in cells) - 4.0
-    y = row_y(ROWS - 1) + half
-    reach = {net: [] for net in track}
-    for row in GATE_OF_ROW:
-        reach["plate"].append(row_y(row) - STRAP_OFFSET)
-        reach["vout"].append(row_y(row) + STRAP_OFFSET)
-    reach["ngate"].append(spans["ngate"][0])
-    reach["pgate"].append(spans["pgate"][0])
-    reach["p1b"].append(cap_y)
-    for cell, ((kind, width, length, fingers), gate, drain, source) in zip(cells, devices):
-        strips = drawing.shapes(cell, "m1")
-        poly = drawing.shapes(cell, "poly")
-        finger = width / fingers
-        device_width = strips[-1][2] + 0.07
-        x = edge - device_width
-        y -= finger + 0.6
-        drawing.place(cell, x, y)
-
-        # gate
-        gate_y = y + finger + 0.37
-        drawing.box("poly", x + poly[0][0], y + finger + 0.18, x + poly[-1][2], y + finger + 0.56)
-        count = max(1, int((poly[-1][2] - poly[0][0] - 0.1) / 0.36))
-        start = x + (poly[0][0] + poly[-1][2]) / 2 - (count - 1) * 0.18
-        for i in range(count):
-            drawing.box("cont", start + i * 0.36 - 0.08, gate_y - 0.08, start + i * 0.36 + 0.08, gate_y + 0.08)
-        drawing.box("m1", x + poly[0][0] - 0.05, gate_y - 0.13, x + poly[-1][2] + 0.05, gate_y + 0.13)
-
-        # source and drain strips
-        drains = strips[1::2]
-        sources = strips[0::2]
-        for left, _, right, _ in sources:
-            drawing.box("m1", x + left, y - 0.55, x + right, y + 0.1)
-        source_y = y - 0.4
-        drawing.box("m1", x + sources[0][0], source_y - 0.15, x + sources[-1][2], source_y + 0.15)
-        drain_y = y + finger / 2
-        for left, _, right, _ in drains:
-            middle = x + (left + right) / 2
-            drawing.box("m1", middle - 0.145, drain_y - 0.25, middle + 0.145, drain_y + 0.25)
-            drawing.box("v1", middle - 0.095, drain_y - 0.095, middle + 0.095, drain_y + 0.095)
-        drain_left = x + (drains[0][0] + drains[0][2]) / 2 - 0.25
-        drain_right = x + (drains[-1][0] + drains[-1][2]) / 2 + 0.25
-
-        # terminals to tracks, or labels for the ports that end here
-        via_x = x + device_width + 0.5
-        for net, level, terminal_y, terminal_left, terminal_right in (
-                (gate, "m1", gate_y, x + poly[0][0], x + poly[-1][2]),
-                (drain, "m2", drain_y, drain_left, drain_right),
-                (source, "m1", source_y, x + sources[0][0], x + sources[-1][2])):
+             for (kind, width, length, fingers), *_ in column]
+    widths = [drawing.shapes(cell, "m1")[-1][2] + 0.07 for cell in cells]
+    tap_x = edge - max(widths) - 4.0
+    tap_bottom = None
+    for cell, width, (spec, gate, drain, source, y) in zip(cells, widths, column):
+        finger = spec[1] / spec[3]
+        if y is None:
+            y = row_y(ROWS - 1) + half - finger - 0.6
+        x = edge - width
+        terminals = draw_device(drawing, cell, spec, x, y)
+        tap_bottom = y - 1.5
+        via_x = x + width + 0.5
+        for net, level in ((gate, "m1"), (drain, "m2"), (source, "m1")):
+            terminal = "gate" if net == gate else "drain" if net == drain else "source"
+            terminal_y, left, right = terminals[terminal]
             if net in track:
                 if level == "m1":
-                    drawing.box("m1", terminal_right - 0.1, terminal_y - 0.15, via_x, terminal_y + 0.15)
+                    drawing.box("m1", right - 0.1, terminal_y - 0.15, via_x, terminal_y + 0.15)
                     drawing.via("m1", via_x, terminal_y)
-                drawing.box("m2", terminal_left if level == "m2" else via_x, terminal_y - 0.25,
+                drawing.box("m2", left if level == "m2" else via_x, terminal_y - 0.25,
                             track[net] + 0.3, terminal_y + 0.25)
                 drawing.via("m2", track[net], terminal_y)
                 reach[net].append(terminal_y)
-            elif net == "vss":
-                drawing.box("m1", tap_x + 0.5, terminal_y - 0.15, x + sources[-1][2], terminal_y + 0.15)
             else:
-                if level == "m2":
-                    drawing.box("m2", terminal_left, terminal_y - 0.25, drain_right, terminal_y + 0.25)
-                drawing.label(level, names.get(net, net), terminal_left + 0.2, terminal_y)
+                drawing.label(level, net, left + 0.2, terminal_y)
+    top = row_y(ROWS - 1) + half
+    drawing.place(drawing.pcell("ptap1", w="1u", l=f"{snap(top - tap_bottom)}u"), tap_x, tap_bottom)
 
-        # bulk
-        if kind == "pmos":
-            # n-well tie drawn by hand: the ntap1 PCell's own buried layer trips NBL.a here
-            drawing.box("activ", x - 2.0, source_y - 0.75, x - 1.0, source_y + 0.75)
-            for i in range(2):
-                for j in range(4):
-                    cx, cy = x - 1.67 + i * 0.34, source_y - 0.51 + j * 0.34
-                    drawing.box("cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
-            drawing.box("m1", x - 1.9, source_y - 0.65, x - 1.1, source_y + 0.65)
-            drawing.box("nwell", x - 2.3, y - 1.5, x + device_width + 0.31, y + finger + 0.9)
-            drawing.box("m1", x - 1.5, source_y - 0.15, x + sources[0][2], source_y + 0.15)
-        y -= DEVICE_GAP
+    # AMPLIFIER ROW
+    # Gate bars level just under the ring. The PMOS gate comes straight in from the left; the
+    # NMOS gate runs above the PMOS device, so the gate tracks never cross the output.
+    gate_y = ring_bottom - AMP_DROP
+    amp_n = ("nmos", AMP_NMOS_FINGER * AMP_FINGERS, AMP_LENGTH, AMP_FINGERS)
+    amp_p = ("pmos", AMP_PMOS_FINGER * AMP_FINGERS, AMP_LENGTH, AMP_FINGERS)
+    reset = ("nmos", *RESET_SWITCH)
+    x = track["ngate"] + AMP_START
+    row = {}
+    for name, spec in (("amp_p", amp_p), ("amp_n", amp_n), ("reset", reset)):
+        kind, width, length, fingers = spec
+        cell = drawing.pcell(kind, w=f"{snap(width)}u", l=f"{length}u", ng=fingers)
+        finger = width / fingers
+        row[name] = draw_device(drawing, cell, spec, x, gate_y - 0.37 - finger)
+        row[name]["x"] = x
+        x += row[name]["width"] + AMP_GAP
 
-    # substrate tie along the transistor column
-    bottom = y - 1.0
-    height = row_y(ROWS - 1) + half - bottom
-    drawing.place(drawing.pcell("ptap1", w="1u", l=f"{snap(height)}u"), tap_x, bottom)
-    for net in ("plate", "vout", "ngate", "pgate"):
+    # gates
+    _, left, right = row["amp_p"]["gate"]
+    drawing.box("m2", track["pgate"] - 0.3, gate_y - 0.25, left + 0.6, gate_y + 0.25)
+    drawing.via("m1", left + 0.3, gate_y + 0.17)
+    drawing.via("m2", track["pgate"], gate_y)
+    reach["pgate"].append(gate_y)
+    run_y = gate_y + GATE_RUN
+    _, left, right = row["amp_n"]["gate"]
+    drawing.box("m2", track["ngate"] - 0.3, run_y - 0.25, left + 0.55, run_y + 0.25)
+    drawing.box("m2", left + 0.05, gate_y, left + 0.55, run_y)
+    drawing.via("m1", left + 0.3, gate_y + 0.17)
+    drawing.via("m2", track["ngate"], run_y)
+    reach["ngate"].append(run_y)
+    _, left, right = row["reset"]["gate"]
+    drawing.label("m1", names["grst"], left + 0.2, gate_y)
+
+    # output: drains joined on Metal2, then up through the bottom dummy row on Metal4
+    exit_x = unit_x(OUTPUT_EXIT)
+    output_y = row["amp_n"]["drain"][0]
+    p_y, _, p_right = row["amp_p"]["drain"]
+    jog = p_right + (row["amp_n"]["x"] - p_right) / 2
+    drawing.box("m2", p_right - 0.1, p_y - 0.25, jog + 0.25, p_y + 0.25)
+    drawing.box("m2", jog - 0.25, p_y - 0.25, jog + 0.25, output_y + 0.25)
+    drawing.box("m2", jog - 0.25, output_y - 0.25, exit_x + 0.3, output_y + 0.25)
+    drawing.stack("m2", "m4", exit_x, output_y)
+    exit_y = row_y(1) - VIA_OFFSET
+    drawing.box("m4", exit_x - SPUR_WIDTH / 2, output_y, exit_x + SPUR_WIDTH / 2, exit_y)
+    drawing.via("m4", exit_x, exit_y, 3, 1)
+    drawing.label("m2", names["vout"], row["amp_n"]["drain"][1] + 0.2, output_y)
+
+    # substrate tie under the NMOS devices, joined to the NMOS source
+    n_x = row["amp_n"]["x"]
+    source_y, left, right = row["amp_n"]["source"]
+    tap_top = source_y - 1.0
+    tap_width = row["reset"]["x"] + row["reset"]["width"] + 0.3 - (n_x - 0.3)
+    drawing.place(drawing.pcell("ptap1", w=f"{snap(tap_width)}u", l="1u"), n_x - 0.3, tap_top - 1.0)
+    drawing.box("m1", left, tap_top - 0.5, left + 0.4, source_y)
+
+    # tracks
+    for net, ys in reach.items():
+        drawing.box("m3", track[net] - TRACK / 2, min(ys) - 0.3, track[net] + TRACK / 2, max(ys) + 0.3)
+    for net in ("plate", "ngate", "pgate"):
         drawing.label("m3", names[net], track[net], min(reach[net]))
-    return track, reach, tap_x, bottom
+
+    sources = {
+        "vdd": row["amp_p"]["source"], "vss": row["amp_n"]["source"], "vcm": row["reset"]["source"]}
+    low = min(tap_top - 1.0, row["amp_p"]["source"][0] - 1.6)
+    return {"track": track, "p1b_top": cap_y, "tap_x": tap_x, "tap_bottom": tap_bottom, "sources": sources, "low": low}
 
 
-def draw_buses(drawing, track, reach, tap_x, tap_bottom, ring_left, ring_bottom):
-    """vss, vdd, vcm and p1b below everything, joining both sides, and the tracks down to them."""
-    low = min(tap_bottom, ring_bottom)
-    buses = {"vss": low - 2.0, "vdd": low - 3.5, "vcm": low - 5.0, "p1b": low - 6.5}
+def draw_buses(drawing, side, ring_bottom):
+    """vss, vdd, vcm and p1b under everything, joining both sides, and the drops to them."""
+    low = side["low"]
+    buses = {"vss": low - BUS_GAP, "vdd": low - 2 * BUS_GAP, "vcm": low - 3 * BUS_GAP, "p1b": low - 4 * BUS_GAP}
+    ends = {"vss": side["tap_x"] + 0.5, "p1b": side["track"]["p1b"]}
+    for net in ("vdd", "vcm"):
+        ends[net] = side["sources"][net][1] + 0.5
     for net, y in buses.items():
-        end = tap_x + 0.5 if net == "vss" else track[net]
-        drawing.box("m4", end - 0.5, y - 0.5, -end + 0.5, y + 0.5)
+        drawing.box("m4", ends[net] - 0.5, y - 0.5, -ends[net] + 0.5, y + 0.5)
         drawing.label("m4", net, 0.0, y)
-    for side in (False, True):
-        drawing.mirror = side
-        for net, ys in reach.items():
-            if net in buses:
-                ys = ys + [buses[net]]
-                drawing.via("m3", track[net], buses[net], 2, 2)
-            drawing.box("m3", track[net] - TRACK / 2, min(ys) - 0.3, track[net] + TRACK / 2, max(ys) + 0.3)
-        top = max(max(reach["ngate"]), max(reach["pgate"])) + 1.0
-        for offset in SHIELD_TRACKS:
-            x = ring_left - offset
-            drawing.box("m3", x - 0.25, buses["vss"] - 0.3, x + 0.25, top)
-            drawing.via("m3", x, buses["vss"])
-        drawing.box("m1", tap_x, buses["vss"] - 0.4, tap_x + 1.0, tap_bottom + 1.0)
-        drawing.stack("m1", "m4", tap_x + 0.5, buses["vss"])
+    for mirror in (False, True):
+        drawing.mirror = mirror
+        x = side["track"]["p1b"]
+        drawing.box("m3", x - TRACK / 2, buses["p1b"] - 0.3, x + TRACK / 2, side["p1b_top"])
+        drawing.via("m3", x, buses["p1b"], 2, 2)
+        for net, (y, left, right) in side["sources"].items():
+            # via pads hang below the source bar, clear of the drain strips
+            x, y = left + 0.5, y - 0.2
+            drawing.stack("m1", "m3", x, y)
+            drawing.box("m3", x - 0.3, buses[net] - 0.3, x + 0.3, y)
+            drawing.via("m3", x, buses[net])
+        drawing.box("m1", side["tap_x"], buses["vss"] - 0.4, side["tap_x"] + 1.0, side["tap_bottom"] + 1.0)
+        drawing.stack("m1", "m4", side["tap_x"] + 0.5, buses["vss"])
     drawing.mirror = False
     drawing.box("m5", -3.0, buses["vss"] - 0.5, 3.0, ring_bottom + 0.5)
     for x in (-2.0, -1.0, 0.0, 1.0, 2.0):
@@ -362,15 +451,15 @@ def plot():
 def main():
     drawing = Drawing()
     ring_left, ring_bottom = draw_array(drawing)
-    for side, suffix in ((False, "p"), (True, "n")):
-        drawing.mirror = side
+    for mirror, suffix in ((False, "p"), (True, "n")):
+        drawing.mirror = mirror
         names = {"plate": f"plate{suffix}", "vout": f"vout{suffix}", "ngate": f"ngate{suffix}",
                  "pgate": f"pgate{suffix}", "gbn": f"gbn{suffix}", "gbp": f"gbp{suffix}",
                  "bn": f"bn{suffix}", "bp": f"bp{suffix}", "grst": f"grst{suffix}",
-                 "gin": f"gin{suffix}", "vin": f"vin{suffix}", "vdd": "vdd", "vcm": "vcm", "p1b": "p1b"}
-        track, reach, tap_x, tap_bottom = draw_side(drawing, ring_left, names)
+                 "gin": f"gin{suffix}", "vin": f"vin{suffix}"}
+        side = draw_side(drawing, ring_left, ring_bottom, names)
     drawing.mirror = False
-    draw_buses(drawing, track, reach, tap_x, tap_bottom, ring_left, ring_bottom)
+    draw_buses(drawing, side, ring_bottom)
     GDS.parent.mkdir(parents=True, exist_ok=True)
     drawing.layout.write(str(GDS))
     box = drawing.top.dbbox()
