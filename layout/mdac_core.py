@@ -344,36 +344,36 @@ def draw_side(drawing, ring_left, ring_bottom, names):
     amp_p = ("pmos", AMP_PMOS_FINGER * AMP_FINGERS, AMP_LENGTH, AMP_FINGERS)
     reset = ("nmos", *RESET_SWITCH)
     x = track["ngate"] + AMP_START
-    row = {}
+    amps = {}
     for name, spec in (("amp_p", amp_p), ("amp_n", amp_n), ("reset", reset)):
         kind, width, length, fingers = spec
         cell = drawing.pcell(kind, w=f"{snap(width)}u", l=f"{length}u", ng=fingers)
         finger = width / fingers
-        row[name] = draw_device(drawing, cell, spec, x, gate_y - 0.37 - finger)
-        row[name]["x"] = x
-        x += row[name]["width"] + AMP_GAP
+        amps[name] = draw_device(drawing, cell, spec, x, gate_y - 0.37 - finger)
+        amps[name]["x"] = x
+        x += amps[name]["width"] + AMP_GAP
 
     # gates
-    _, left, right = row["amp_p"]["gate"]
+    _, left, right = amps["amp_p"]["gate"]
     drawing.box("m2", track["pgate"] - 0.3, gate_y - 0.25, left + 0.6, gate_y + 0.25)
     drawing.via("m1", left + 0.3, gate_y + 0.17)
     drawing.via("m2", track["pgate"], gate_y)
     reach["pgate"].append(gate_y)
     run_y = gate_y + GATE_RUN
-    _, left, right = row["amp_n"]["gate"]
+    _, left, right = amps["amp_n"]["gate"]
     drawing.box("m2", track["ngate"] - 0.3, run_y - 0.25, left + 0.55, run_y + 0.25)
     drawing.box("m2", left + 0.05, gate_y, left + 0.55, run_y)
     drawing.via("m1", left + 0.3, gate_y + 0.17)
     drawing.via("m2", track["ngate"], run_y)
     reach["ngate"].append(run_y)
-    _, left, right = row["reset"]["gate"]
+    _, left, right = amps["reset"]["gate"]
     drawing.label("m1", names["grst"], left + 0.2, gate_y)
 
     # output: drains joined on Metal2, then up through the bottom dummy row on Metal4
     exit_x = unit_x(OUTPUT_EXIT)
-    output_y = row["amp_n"]["drain"][0]
-    p_y, _, p_right = row["amp_p"]["drain"]
-    jog = p_right + (row["amp_n"]["x"] - p_right) / 2
+    output_y = amps["amp_n"]["drain"][0]
+    p_y, _, p_right = amps["amp_p"]["drain"]
+    jog = p_right + (amps["amp_n"]["x"] - p_right) / 2
     drawing.box("m2", p_right - 0.1, p_y - 0.25, jog + 0.25, p_y + 0.25)
     drawing.box("m2", jog - 0.25, p_y - 0.25, jog + 0.25, output_y + 0.25)
     drawing.box("m2", jog - 0.25, output_y - 0.25, exit_x + 0.3, output_y + 0.25)
@@ -381,13 +381,13 @@ def draw_side(drawing, ring_left, ring_bottom, names):
     exit_y = row_y(1) - VIA_OFFSET
     drawing.box("m4", exit_x - SPUR_WIDTH / 2, output_y, exit_x + SPUR_WIDTH / 2, exit_y)
     drawing.via("m4", exit_x, exit_y, 3, 1)
-    drawing.label("m2", names["vout"], row["amp_n"]["drain"][1] + 0.2, output_y)
+    drawing.label("m2", names["vout"], amps["amp_n"]["drain"][1] + 0.2, output_y)
 
     # substrate tie under the NMOS devices, joined to the NMOS source
-    n_x = row["amp_n"]["x"]
-    source_y, left, right = row["amp_n"]["source"]
+    n_x = amps["amp_n"]["x"]
+    source_y, left, right = amps["amp_n"]["source"]
     tap_top = source_y - 1.0
-    tap_width = row["reset"]["x"] + row["reset"]["width"] + 0.3 - (n_x - 0.3)
+    tap_width = amps["reset"]["x"] + amps["reset"]["width"] + 0.3 - (n_x - 0.3)
     drawing.place(drawing.pcell("ptap1", w=f"{snap(tap_width)}u", l="1u"), n_x - 0.3, tap_top - 1.0)
     drawing.box("m1", left, tap_top - 0.5, left + 0.4, source_y)
 
@@ -398,8 +398,8 @@ def draw_side(drawing, ring_left, ring_bottom, names):
         drawing.label("m3", names[net], track[net], min(reach[net]))
 
     sources = {
-        "vdd": row["amp_p"]["source"], "vss": row["amp_n"]["source"], "vcm": row["reset"]["source"]}
-    low = min(tap_top - 1.0, row["amp_p"]["source"][0] - 1.6)
+        "vdd": amps["amp_p"]["source"], "vss": amps["amp_n"]["source"], "vcm": amps["reset"]["source"]}
+    low = min(tap_top - 1.0, amps["amp_p"]["source"][0] - 1.6)
     return {"track": track, "p1b_top": cap_y, "tap_x": tap_x, "tap_bottom": tap_bottom, "sources": sources, "low": low}
 
 
