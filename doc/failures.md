@@ -105,3 +105,44 @@ Second pass (bootstrapped switches, faster loop):
 - **Clock generator over its budget.** 263 uW at tt (a development run outside the project)
   against 0.22 mW, because the switch gates themselves take about 195 uW. The stage stays within
   1.2 mW (`power`) because the bias takes less than planned.
+
+## Third pass: corners, extraction and the CI budget
+- **Noise over the 270 uV schematic target.** The first cut's 283.4 uV at tt and 294.4 uV at
+  ff_cold (85 C) left no room for the drawn core's island wiring, and slow transistors with the
+  smallest MIM capacitance (ss, 1.14 V, 85 C, cap bcs) read 307.9 uV on the rebuilt noise bench.
+  Fix: the unit grew from 4.7 to 5.6 um (about 48 fF) and the inverters from four to six fingers
+  at the same finger width and current density, with the switches widened to keep their RC.
+  On the schematic the noise is 240.8 to 256.7 uV over the corners and 264.4 uV at the crossed
+  corner (`noise`, `signoff sim` at each corner).
+- **Larger array, slower loop.** A 5.6 um unit with five-finger inverters gave 124.6 uV of load
+  memory at ss_hot, since tau follows C/gm and the capacitance grew 1.42 times against 1.25 times
+  the gm. Six fingers with the 12 um input switch gave 46.0 uV, the input (and next-stage load)
+  switch's RC having grown with Cs; an 18 um switch brought it to 37.0 uV. A 5.8 um unit gave
+  56.4 uV. All on the schematic at ss_hot (`memory`).
+- **Noise bench could not see the extracted core.** It rebuilt the core from its children, so the
+  layout key never reached it. Fix: both phase networks instantiate `mdac_core`, hold the switch
+  gates at their boosted level through the ports, and sense the phi1 charge at each gate-bias
+  switch's own bias port. On the old sizes at tt it read 287.8 uV against the old bench's 283.4 uV.
+  About 3.7 uV of the difference is the sensing point: the bias-port sensor also sees the current
+  through the switch's gate overlap, since the boosted gate floats on its boost capacitor.
+- **Extraction slowed the loop.** The first drawn core coupled 29.9 fF from each plate to its
+  output (narrow Metal4 straps under units of the other net) and put 21.3 fF on each output and
+  16.8 fF on each PMOS gate island. At ss_hot the residue gain fell from 1.846 (schematic) to
+  1.832 and the load memory rose from 36.8 to 67.4 uV. Fix: each side's six Cf units form one
+  Metal5 island with its own exit, and the inverters and reset switch sit under the array next to
+  it. Plate to output fell to 4.3 fF and output to ground to 9.8 fF; the gain is 1.840 and the
+  load memory 56.3 uV at ss_hot, still over 50 uV (pending).
+- **Wider input switch.** A 24 um input (and next-stage load) switch brought the load memory at
+  ss_hot to 67.3 uV on the extracted core, against 56.3 uV with 18 um: the junction capacitance
+  it adds to the output outweighs its lower resistance. Kept at 18 um.
+- **Layout rule and match failures.** The ntap1 PCell's buried layer conflicted with the one
+  derived from the drawn NWell (NBL.a), so the n-well tie is drawn by hand, with the NWell 0.5 um
+  lower (NW.d, NW.e). With an odd finger count the last strip is a drain, so the PMOS source bar
+  missed its via (LVS). Via1 pads centred on source and gate bars came within 0.1 um of the
+  finger strips (M1.b). The p1b drop first stopped short of the compensation caps (LVS).
+- **Residue deck over its budget.** 97 s a run at tt with nine levels and the tight solver
+  options. Fix: two levels a sub-range with the warm-up conversion, and ngspice's default reltol
+  with trapezoidal integration: about 31 s at tt on the schematic, gain 1.8566 against 1.8569.
+- **Switch bench operating point.** With phi1 and phi1e low at time zero the gate islands and
+  outputs had no DC path, and at ff_cold the operating point fell back to a transient one. Fix:
+  the clocks start high as in the stage benches; ff_cold now converges by source stepping.
