@@ -28,8 +28,8 @@ xt2d t2c p1e vdd vss clock_inverter wn=5u wp=12.5u
 xc2a phi1e c2a vdd vss clock_inverter wn=0.3u wp=0.75u
 xc2b c2a c2b vdd vss clock_inverter wn=0.8u wp=2u
 xc2c c2b p1eb vdd vss clock_inverter wn=3.5u wp=8.75u
-* The comparator clock comes from the node that drives p1eb, so it rises as the gate switches open
-xc2k c2b clkc vdd vss clock_inverter wn=1.2u wp=3u           ; 20 fF of comparator clock inputs
+xc2j c2a c2j vdd vss clock_inverter wn=0.8u wp=2u
+xc2k c2j clkc vdd vss clock_inverter wn=2u wp=5u
 
 * P2
 * Sub-DAC reference switches and their drivers, about 0.3 pF on each phase

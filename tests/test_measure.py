@@ -133,6 +133,99 @@ def test_crossing_refuses_garbled_decisions():
         thresholds.crossing(values, np.full(101, 2))
 
 
+def test_crossing_of_a_single_bracket():
+    assert thresholds.crossing([0.112, 0.124, 0.2], [0, 1, 1]) == pytest.approx(0.118, abs=1e-12)
+
+
+@pytest.mark.parametrize("rise, fall, expected", [(3.0, -7.0, 7.0), (-7.0, 3.0, 7.0), (12.5, -2.0, 12.5), (-2.0, 12.5, 12.5)])
+def test_worst_is_the_larger_magnitude_in_either_order(rise, fall, expected):
+    assert thresholds.worst(rise, fall) == expected
+
+
+def test_worst_refuses_a_missing_crossing():
+    with pytest.raises(ValueError, match="not a number"):
+        thresholds.worst(float("nan"), 4.0)
+
+
+# ISLAND CHARGE
+
+def test_charge_of_a_known_current_on_uneven_steps():
+    time = np.concatenate((np.linspace(0, 1e-9, 7), np.linspace(1.1e-9, 3e-9, 300)))
+    current = 2e-6 * np.sin(2 * np.pi * time / 4e-9)
+    expected = 2e-6 * 4e-9 / (2 * np.pi) * (1 - np.cos(2 * np.pi * time / 4e-9))
+    assert thresholds.charge(time, current)[-1] == pytest.approx(expected[-1], rel=2e-3)
+    assert thresholds.charge(time, np.full(time.size, 1e-6))[-1] == pytest.approx(3e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("damage", ["short", "nan", "backwards"])
+def test_charge_refuses_a_damaged_record(damage):
+    time, current = np.linspace(0, 1e-9, 11), np.zeros(11)
+    if damage == "short":
+        current = current[:-1]
+    elif damage == "nan":
+        current[4] = np.nan
+    else:
+        time[4], time[5] = time[5], time[4]
+    with pytest.raises(ValueError):
+        thresholds.charge(time, current)
+
+
+PERIOD, OPENING, CAPACITANCE = 12.5e-9, 6.2e-9, 236e-15
+TRACK, HOLD = (2.0e-9, 5.5e-9), (5.9e-9, 6.6e-9)
+
+
+def held_island(phases, slew=0.3e9):
+    """Plate and island current of conversions whose switch opens exactly at OPENING."""
+    time = np.arange(0, len(phases) * PERIOD, 2e-12)
+    local = time % PERIOD
+    conversion = np.minimum((time // PERIOD).astype(int), len(phases) - 1)
+    angle = np.array(phases)[conversion] + slew / 0.1 * (local - OPENING)
+    plate = 0.6 + 0.1 * np.sin(angle)
+    rate = 0.1 * np.cos(angle) * slew / 0.1
+    current = np.where(local < OPENING, -CAPACITANCE * rate, 0.0)
+    expected = 0.6 + 0.1 * np.sin(np.array(phases))
+    return time, plate, current, np.arange(len(phases)) * PERIOD, expected
+
+
+def test_sampled_plate_is_the_plate_at_the_opening_on_both_slopes():
+    phases = [0.3, np.pi - 0.3, -0.5, np.pi + 0.5, 1.0, np.pi - 1.0]
+    time, plate, current, starts, expected = held_island(phases)
+    level, capacitance = thresholds.sampled_plate(time, plate, current, starts, TRACK, HOLD)
+    assert capacitance == pytest.approx(CAPACITANCE, rel=1e-3)
+    assert level == pytest.approx(expected, abs=5e-4)
+    # the plate moves at least 5 mV between the start of the hold window and the opening
+    assert np.min(np.abs(np.interp(starts + HOLD[0], time, plate) - expected)) > 0.005
+
+
+def test_sampled_plate_sees_a_later_opening():
+    phases = [0.3, np.pi - 0.3, -0.5, np.pi + 0.5]
+    time, plate, current, starts, expected = held_island(phases)
+    still_held = (time % PERIOD >= OPENING) & (time % PERIOD < OPENING + 50e-12)
+    late = np.where(still_held, -CAPACITANCE * np.gradient(plate, time), current)
+    level, _ = thresholds.sampled_plate(time, plate, late, starts, TRACK, HOLD)
+    shift = np.interp(starts + OPENING + 50e-12, time, plate) - expected
+    assert level - expected == pytest.approx(shift, abs=5e-4)
+    assert np.all(np.abs(shift) > 5e-3)
+
+
+@pytest.mark.parametrize("damage", ["no conversions", "outside", "inverted", "nan", "still"])
+def test_sampled_plate_refuses_a_damaged_record(damage):
+    time, plate, current, starts, _ = held_island([0.3, np.pi - 0.3])
+    if damage == "no conversions":
+        starts = starts[:0]
+    elif damage == "outside":
+        starts = starts + PERIOD
+    elif damage == "inverted":
+        current = -current
+    elif damage == "nan":
+        plate = plate.copy()
+        plate[100] = np.nan
+    else:
+        plate = np.full(time.size, 0.6)
+    with pytest.raises(ValueError):
+        thresholds.sampled_plate(time, plate, current, starts, TRACK, HOLD)
+
+
 # WRDATA
 
 def test_wrdata_reads_columns(tmp_path):

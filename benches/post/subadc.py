@@ -1,4 +1,4 @@
-"""Sub-ADC thresholds referred to the MDAC's sampled value, rising and falling slopes apart."""
+"""Sub-ADC thresholds referred to the MDAC's sampled charge, rising and falling slopes apart."""
 
 import os
 import sys
@@ -7,70 +7,74 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from krevan import gainfit, thresholds, wrdata  # noqa: E402
+from krevan import thresholds, wrdata  # noqa: E402
 
 PERIOD = 12.5e-9
-INSTANT = 6.00e-9       # bench p1e falls: the nominal sampling instant
-DECISION = 11.90e-9     # decisions held through phi2
-RESIDUE = 11.95e-9      # end of phi2
-HALF_REFERENCE = 0.25
+INSTANT = 6.00e-9           # bench phi1e falls: the nominal sampling instant
+DECISION = 11.90e-9         # decisions are held by the SR latches until phi1e rises again
+TRACK = (2.0e-9, 5.5e-9)    # islands held, plates tracking: fits each island's capacitance
+HOLD = (5.9e-9, 6.6e-9)     # spans the opening of the gate-bias switches at every corner
 THRESHOLD = 0.125
+FREQUENCY = 39e6
+AMPLITUDE = 0.5
+ISLANDS = {"p": ("np", "pp"), "n": ("nn", "pn")}
 
 
 def conversions(columns):
-    """Nominal input, slope sign, code and residue of each conversion after the warm-up."""
+    """Nominal input, slope sign, sampled value and both decisions of each conversion after the warm-up."""
     time = columns["time"]
     source = columns["v(srcp)"] - columns["v(srcn)"]
     supply = columns["v(srcp)"][0] + columns["v(srcn)"][0]
-    count = int((time[-1] - RESIDUE) // PERIOD) + 1
+    count = int((time[-1] - DECISION) // PERIOD) + 1
+    if count < 2:
+        raise ValueError("the record holds no conversion after the warm-up")
     start = np.arange(1, count) * PERIOD
 
-    def at(name_or_values, times):
-        values = columns[name_or_values] if isinstance(name_or_values, str) else name_or_values
+    def at(values, times):
         return np.interp(times, time, values)
 
     nominal = at(source, start + INSTANT)
     slope = np.sign(at(source, start + INSTANT + 20e-12) - at(source, start + INSTANT - 20e-12))
-    high = (at("v(dhi)", start + DECISION) > supply / 2).astype(int)
-    low = (at("v(dlo)", start + DECISION) > supply / 2).astype(int)
-    residue = at("v(voutp)", start + RESIDUE) - at("v(voutn)", start + RESIDUE)
-    return nominal, slope, high, low, residue
+
+    # Each side's sampled level is the mean over its NMOS and PMOS gate islands
+    sides = {}
+    for side, islands in ISLANDS.items():
+        levels = []
+        for island in islands:
+            level, _ = thresholds.sampled_plate(time, columns[f"v(plate{side})"], columns[f"i(vsense{island})"],
+                                                start, TRACK, HOLD)
+            levels.append(level)
+        sides[side] = np.mean(levels, axis=0)
+    sampled = sides["p"] - sides["n"]
+
+    high = (at(columns["v(dhi)"], start + DECISION) > supply / 2).astype(int)
+    low = (at(columns["v(dlo)"], start + DECISION) > supply / 2).astype(int)
+    return nominal, slope, sampled, high, low
 
 
 def main(folder):
     columns = wrdata.read(Path(folder) / "subadc.txt")
-    nominal, slope, high, low, residue = conversions(columns)
+    nominal, slope, sampled, high, low = conversions(columns)
     if np.any(slope == 0):
         raise ValueError("a conversion has no input slope at its sampling instant")
 
-    # The MDAC's sampled value: the residue back through the gain and each code's offset. A
-    # tracking or sampling delay shifts rising and falling conversions apart by slope x delay, which
-    # a single fit against the nominal input would smear into the gain. So the rising and falling
-    # conversions are fitted apart and their gains and offsets averaged: the shift stays in the
-    # sampled value, where a delay between the comparators and the MDAC shows as threshold error.
-    code = high + low - 1
-    fits = [gainfit.fit_residue(nominal[slope == sign], residue[slope == sign], code[slope == sign]) for sign in (1, -1)]
-    gain = (fits[0][0] + fits[1][0]) / 2
-    offset = {c: (fits[0][1][c] + fits[1][1][c]) / 2 for c in (-1, 0, 1)}
-    shift = np.mean([(fits[0][1][c] - fits[1][1][c]) / 2 for c in (-1, 0, 1)]) / gain
-    sampled = (residue - np.array([offset[c] for c in code])) / gain + code * HALF_REFERENCE
+    # The sampled value lags the nominal input by the tracking and switch delays, so the shift
+    # has the slope's sign; half the rising-falling difference is that delay times the slope.
+    shift = {sign: np.mean(sampled[slope == sign] - nominal[slope == sign]) for sign in (1, -1)}
+    print(f"conversions = {len(sampled)}")
+    print(f"mdac_slope_shift_mv = {1e3 * (shift[1] - shift[-1]) / 2:.3f}")
 
-    print(f"residue_gain = {gain:.4f}")
-    print(f"residue_gain_split = {fits[0][0] - fits[1][0]:.4f}")
-    print(f"conversions = {len(code)}")
-    print(f"mdac_slope_shift_mv = {1e3 * shift:.3f}")
-
-    worst = {}
+    # A comparator that decides after the islands freeze sees a later input: its falling crossing
+    # moves up and its rising one down, each by the skew times the input slope at the threshold
+    slew = 2 * np.pi * FREQUENCY * AMPLITUDE * np.sqrt(1 - (THRESHOLD / AMPLITUDE) ** 2)
     for name, decisions, nominal_level in (("hi", high, THRESHOLD), ("lo", low, -THRESHOLD)):
         errors = {}
         for label, sign in (("rise", 1), ("fall", -1)):
             chosen = slope == sign
-            level = thresholds.crossing(sampled[chosen], decisions[chosen])
-            errors[label] = 1e3 * (level - nominal_level)
+            errors[label] = 1e3 * (thresholds.crossing(sampled[chosen], decisions[chosen]) - nominal_level)
             print(f"thr_err_{name}_{label}_mv = {errors[label]:.3f}")
-        worst[name] = max(errors.values(), key=abs)
-    print(f"thr_err_hi_mv = {worst['hi']:.3f}")
-    print(f"thr_err_lo_mv = {worst['lo']:.3f}")
+        print(f"skew_{name}_ps = {1e9 * (errors['fall'] - errors['rise']) / 2 / slew:.1f}")
+        print(f"thr_err_{name}_mv = {thresholds.worst(errors['rise'], errors['fall']):.3f}")
 
 
 if __name__ == "__main__":
