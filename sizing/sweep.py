@@ -30,6 +30,9 @@ DRAIN_VOLTS = (0.3, 0.6, 0.9)
 GATE_VOLTS = (0.2, 1.2, 0.05)
 WIDTH_UM = 5.0
 COMPARATOR_OVERDRIVES_MV = (2, 5, 20)
+# The reference pair is sized for this static trip; the plates' kickback lifts it to 125 mV in
+# the stage. Overdrive is counted from it, so that a row is the delay of a marginal decision.
+COMPARATOR_TRIP = 0.113
 OP = ("ids", "gm", "gds", "cgg", "cgd", "cgdol", "cgsol")
 
 
@@ -132,7 +135,7 @@ def comparator_rows(folder, corner):
     vdd = CORNERS[corner][1]
     rows = []
     for overdrive_mv in COMPARATOR_OVERDRIVES_MV:
-        half = (0.125 + overdrive_mv * 1e-3) / 2
+        half = (COMPARATOR_TRIP + overdrive_mv * 1e-3) / 2
         deck = "\n".join([
             header(corner), f".include {ROOT / 'spice' / 'strongarm.spice'}", f"vdd vdd 0 {vdd}",
             f"vinp inp 0 {vdd / 2 + half}", f"vinn inn 0 {vdd / 2 - half}",

@@ -9,7 +9,7 @@ xtail tail clk vss vss sg13_lv_nmos w=6u l=0.13u ng=3    ; holds the tail near v
 * x takes inp and refn, y takes inn and refp, so the pair currents balance near inp-inn = (refp-refn)/2
 xin1 x inp tail vss sg13_lv_nmos w=3.2u l=0.5u ng=2    ; WL 1.6 um2, 4.4 mV pair sigma at 3.9 mV um; L 0.5 um keeps the 2:1 gm ratio linear
 xin2 y inn tail vss sg13_lv_nmos w=3.2u l=0.5u ng=2   ; matched to xin1
-xref1 x refn tail vss sg13_lv_nmos w=1.45u l=0.5u ng=1   ; under half the input pair: a 113 mV static trip, which the plates' kickback lifts to 125 mV in the stage
+xref1 x refn tail vss sg13_lv_nmos w=1.45u l=0.5u ng=1   ; under half the input pair: a 113 mV static trip, which the plates' kickback lifts to about 125 mV in the stage
 xref2 y refp tail vss sg13_lv_nmos w=1.45u l=0.5u ng=1   ; matched to xref1
 
 * REGENERATION

@@ -1,4 +1,6 @@
+import importlib.util
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -242,3 +244,97 @@ def test_wrdata_missing_or_garbled_fails(tmp_path):
     path.write_text("time v(out)\n0 nope\n")
     with pytest.raises(ValueError):
         wrdata.read(path)
+
+
+# SUBADC POST
+
+def load_post():
+    path = Path(__file__).resolve().parents[1] / "benches" / "post" / "subadc.py"
+    spec = importlib.util.spec_from_file_location("subadc_post", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def subadc_record(folder, offset_hi=0.004, offset_lo=-0.006, skew=40e-12, step=10e-12):
+    """A record whose islands freeze 0.2 ns after the nominal instant and whose comparators decide skew later."""
+    post = load_post()
+    slew = 2 * np.pi * 39e6 * 0.5 * np.sqrt(1 - 0.25**2)
+    freeze = post.INSTANT + 0.2e-9
+    plan = [(0.2, 1)]
+    for centre, sign in ((0.125 + offset_hi, 1), (-0.125 + offset_lo, -1), (0.125 + offset_hi, -1), (-0.125 + offset_lo, 1)):
+        plan += [(centre + delta, sign) for delta in np.arange(-0.0155, 0.016, 0.002)]
+    time = np.arange(0, (len(plan) - 1) * post.PERIOD + 12.2e-9, step)
+    conversion = np.minimum((time // post.PERIOD).astype(int), len(plan) - 1)
+    local = time - conversion * post.PERIOD
+    level, sign = (np.array([entry[i] for entry in plan])[conversion] for i in (0, 1))
+    source = level + sign * slew * (local - freeze)
+    seen = level + sign * slew * skew
+    columns = {"time": time, "v(srcp)": 0.6 + source / 2, "v(srcn)": 0.6 - source / 2}
+    columns["v(platep)"], columns["v(platen)"] = columns["v(srcp)"], columns["v(srcn)"]
+    held = local < freeze
+    for island, side in (("np", 1), ("pp", 1), ("nn", -1), ("pn", -1)):
+        columns[f"i(vsense{island})"] = np.where(held, -236e-15 * side * sign * slew / 2, 0.0)
+    decided = local > freeze + skew + 0.3e-9
+    for name, threshold in (("dhi", 0.125 + offset_hi), ("dlo", -0.125 + offset_lo)):
+        columns[f"v({name})"] = np.where(decided & (seen > threshold), 1.2, 0.0)
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    with open(folder / "subadc.txt", "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, rows, fmt="%.12e")
+    return slew
+
+
+def printed(capsys):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()}
+
+
+def test_subadc_post_splits_offset_and_skew(tmp_path, capsys):
+    slew = subadc_record(tmp_path)
+    load_post().main(tmp_path)
+    figures = printed(capsys)
+    shift = slew * 40e-12 * 1e3
+    assert figures["thr_err_hi_rise_mv"] == pytest.approx(4.0 - shift, abs=1.1)
+    assert figures["thr_err_hi_fall_mv"] == pytest.approx(4.0 + shift, abs=1.1)
+    assert figures["thr_err_lo_rise_mv"] == pytest.approx(-6.0 - shift, abs=1.1)
+    assert figures["thr_err_lo_fall_mv"] == pytest.approx(-6.0 + shift, abs=1.1)
+    assert figures["thr_err_hi_mv"] == pytest.approx(4.0 + shift, abs=1.1)
+    assert figures["thr_err_lo_mv"] == pytest.approx(6.0 + shift, abs=1.1)
+    assert figures["skew_hi_ps"] == pytest.approx(40, abs=10)
+    assert figures["skew_lo_ps"] == pytest.approx(40, abs=10)
+    assert figures["mdac_slope_shift_mv"] == pytest.approx(slew * 0.2e-9 * 1e3, abs=0.5)
+
+
+def test_subadc_post_with_an_early_comparator(tmp_path, capsys):
+    slew = subadc_record(tmp_path, offset_hi=-0.003, offset_lo=0.002, skew=-60e-12)
+    load_post().main(tmp_path)
+    figures = printed(capsys)
+    shift = slew * 60e-12 * 1e3
+    assert figures["thr_err_hi_rise_mv"] == pytest.approx(-3.0 + shift, abs=1.1)
+    assert figures["thr_err_hi_mv"] == pytest.approx(3.0 + shift, abs=1.1)
+    assert figures["thr_err_lo_fall_mv"] == pytest.approx(2.0 - shift, abs=1.1)
+    assert figures["thr_err_lo_rise_mv"] == pytest.approx(2.0 + shift, abs=1.1)
+    assert figures["thr_err_lo_mv"] == pytest.approx(2.0 + shift, abs=1.1)
+    assert figures["skew_hi_ps"] == pytest.approx(-60, abs=10)
+
+
+@pytest.mark.parametrize("damage", ["missing island", "no decisions", "truncated"])
+def test_subadc_post_fails_on_a_damaged_record(tmp_path, damage):
+    subadc_record(tmp_path)
+    path = tmp_path / "subadc.txt"
+    lines = path.read_text().splitlines()
+    if damage == "missing island":
+        names = lines[0].split()
+        drop = names.index("i(vsensepn)")
+        lines = [" ".join(word for i, word in enumerate(line.split()) if i != drop) for line in lines]
+    elif damage == "no decisions":
+        names = lines[0].split()
+        column = names.index("v(dhi)")
+        lines = lines[:1] + [" ".join("0" if i == column else word for i, word in enumerate(line.split()))
+                             for line in lines[1:]]
+    else:
+        lines = lines[: len(lines) // 40]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises((KeyError, ValueError)):
+        load_post().main(tmp_path)
