@@ -30,7 +30,8 @@ xc2c c2b p1eb vdd vss clock_inverter wn=3.5u wp=8.75u    ; sampling edge: enb of
 * The comparator clock branches off early, so the comparators integrate close to the instant the
 * gate-bias switches open. Their tail edge kicks the plates, and a kick before that instant is
 * held in the islands as a gain error of the sample (residue gain 1.80 at tt with clkc 70 ps
-* ahead of the opening), so xc2j is sized to leave clkc about 35 ps ahead
+* ahead of the opening). xc2j is sized so that the decision lands 20 to 55 ps after the opening
+* over the corners, with the residue gain at 1.84 at tt.
 xc2j c2a c2j vdd vss clock_inverter wn=0.5u wp=1.25u
 xc2k c2j clkc vdd vss clock_inverter wn=2u wp=5u           ; two comparator clock inputs, about 25 fF
 
