@@ -27,12 +27,13 @@ xt2d t2c p1e vdd vss clock_inverter wn=1.6u wp=4u        ; en of the four gate-b
 xc2a phi1e c2a vdd vss clock_inverter wn=0.3u wp=0.75u
 xc2b c2a c2b vdd vss clock_inverter wn=0.8u wp=2u
 xc2c c2b p1eb vdd vss clock_inverter wn=3.5u wp=8.75u    ; sampling edge: enb of the four gate-bias boosters
-* The comparator clock branches off early, so the comparators integrate close to the instant the
+* The comparator clock branches off early, so the comparators decide close to the instant the
 * gate-bias switches open. Their tail edge kicks the plates, and a kick before that instant is
 * held in the islands as a gain error of the sample (residue gain 1.80 at tt with clkc 70 ps
-* ahead of the opening). xc2j is sized so that the decision lands 20 to 55 ps after the opening
-* over the corners, with the residue gain at 1.84 at tt.
-xc2j c2a c2j vdd vss clock_inverter wn=0.5u wp=1.25u
+* ahead of the opening, 1.828 with it 20 to 55 ps after). xc2j is sized so that the decision
+* lands 30 to 100 ps after the opening over the corners, which keeps the kick out of the sample
+* (gain 1.848 at tt) for about 12 mV of aperture error at the 39 MHz full-scale slope.
+xc2j c2a c2j vdd vss clock_inverter wn=0.3u wp=0.75u
 xc2k c2j clkc vdd vss clock_inverter wn=2u wp=5u           ; two comparator clock inputs, about 25 fF
 
 * P2
