@@ -4,12 +4,13 @@ Krevan load memory: residue change when the next stage's held sub-DAC level flip
 .include stage_ports.spice
 
 * INPUT
-* 200 mV differential (sub-range +1, residue about -100 mV), held for all five conversions
-vdiff vdiff 0 0.2
+* 200 mV differential (sub-range +1, residue about -100 mV) from 1 ns on, held for all five
+* conversions; the operating point is taken at zero input, as in the residue bench
+vdiff vdiff 0 pwl(0n 0 1n 0.2)
 
 * NEXT-STAGE DECISIONS
 * +1, then -1 for conversion 3 alone, as near 39 MHz where residues alternate
-vd2 d2 0 pwl(0n 1 34n 1 34.05n -1 46.5n -1 46.55n 1)
+vd2 d2 0 pwl(0n 0 1n 1 34n 1 34.05n -1 46.5n -1 46.55n 1)
 
 .control
 set num_threads=1

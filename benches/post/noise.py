@@ -10,6 +10,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from krevan import wrdata  # noqa: E402
 
 CS_UNITS = 14  # Cs of a side, in unit capacitors
+ROLE_GATES = {
+    "xinput": {"ginp", "ginn"},
+    "xbias": {"gbnp", "gbnn", "gbpp", "gbpn"},
+    "xreset": {"grstp", "grstn"},
+    "xamp": {"ngatep", "ngaten", "pgatep", "pgaten"},
+}
 folder = Path(os.environ["SIGNOFF_DIR"])
 
 scale = wrdata.read(folder / "scale.txt")
@@ -35,6 +41,34 @@ def device_powers(path):
     return frequency, powers, total
 
 
+def core_roles(path):
+    """Role of each MOS device of a flat (extracted) mdac_core, told by the net on its gate."""
+    roles = {}
+    inside = False
+    for line in path.read_text().lower().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "mdac_core"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and len(words) > 5 and words[5].startswith("sg13_lv_"):
+            gate = words[2]
+            for role, nets in ROLE_GATES.items():
+                if gate in nets:
+                    roles[words[0]] = role
+    return roles
+
+
+def with_roles(powers, roles):
+    """Device names with each core device's role put in, as the schematic's hierarchy has it."""
+    named = {}
+    for name, power in powers.items():
+        for instance, role in roles.items():
+            name = name.replace(f".xcore.{instance}.", f".xcore.{role}.{instance}.")
+        named[name] = power
+    return named
+
+
 def grouped(powers, groups):
     """Each group's power density: the first pattern a device name contains picks its group."""
     result = {group: 0.0 for group, _ in groups}
@@ -51,9 +85,11 @@ def grouped(powers, groups):
 
 # PHI1: island charge, (Q_np + Q_pp - Q_nn - Q_pn) / Cs referred to the differential input,
 # counting the two gates of a side with equal weight
-# The groups match the schematic's instance names. An extracted core renames its devices, so its
-# terms fall under "other"; the phase totals and vn_in_uv do not depend on the names.
+# The groups match the schematic's instance names. An extracted core is flat, so its devices take
+# their group from the net on their gate.
+roles = core_roles(folder / "cells.spice")
 frequency, powers, total = device_powers(folder / "phase1.txt")
+powers = with_roles(powers, roles)
 omega = 2 * np.pi * frequency
 groups = [
     ("input_switch", [".xsample.xcore.xinput", ".xsample.xboost.xinput", "rsource"]),
@@ -70,6 +106,7 @@ phase1_total = np.sqrt(np.trapezoid(total / omega ** 2, frequency)) / cs
 
 # PHI2: differential output noise of the closed loop over the residue gain
 frequency, powers, total = device_powers(folder / "phase2.txt")
+powers = with_roles(powers, roles)
 groups = [
     ("amplifier", [".xamplify.xcore.xamp"]),
     ("reference_switch", [".xamplify.xreference", "rref"]),
