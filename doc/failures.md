@@ -146,3 +146,41 @@ Second pass (bootstrapped switches, faster loop):
 - **Switch bench operating point.** With phi1 and phi1e low at time zero the gate islands and
   outputs had no DC path, and at ff_cold the operating point fell back to a transient one. Fix:
   the clocks start high as in the stage benches; ff_cold now converges by source stepping.
+- **Memory bench read the stage's start-up drift.** It compared conversions 1 and 2, so the
+  settling of the bias lines and comparators from the operating point counted as load memory
+  (56 uV at tt with one clock generator, 4 uV with another, where tt settles fully). Fix: the
+  held level flips for conversion 3 alone, and the figure is its residue against the mean of
+  conversions 2 and 4; their difference is printed as `drift_uv` (30 to 50 uV).
+- **Operating point at sf.** With the drawn core the residue and memory benches' operating point
+  failed at sf from their starting inputs of -0.45 and 0.2 V (`make crossed`). Fix: both take the
+  operating point at zero input and step to the first level at 1 ns, inside the warm-up
+  conversion.
+
+## Sub-ADC timing, third pass
+- **Reduced deck without the sub-DAC.** The plates then lacked the open reference switches'
+  junctions, so the skew read about 37 ps and the thresholds about 4 mV off. Fix: the reduced deck
+  keeps `subdac` with its switches open, `mdac_core` and `switch_boost` whole, the comparators and
+  the clock generator, and takes the sampled value from the islands' charge sensed at the four
+  gate-bias ports.
+- **Reduced deck at 35 s at ff_cold.** The operating point failed Newton and gmin stepping before
+  source stepping. Fix: the deck goes straight to source stepping, with ngspice's default reltol
+  and trapezoidal integration (thresholds moved by at most 1.3 mV at tt), and four search
+  conversions a group: 21 to 24 s a run.
+- **Systematic offset of +12 mV.** The plates' kickback during integration lifted the upper trip.
+  Fix: reference pair 1.45 um (113 mV static trip, about 125 mV in the stage).
+- **Comparator clock against the sampling instant.** With the decision at the gate-switch
+  opening the comparators' tail edge kicked the plates before the islands froze, and that
+  signal-dependent charge stayed in the sample: residue gain 1.798 at tt. With clkc 20 to 55 ps
+  after the opening the gain was 1.828 at tt and 1.807 at ff_cold on the drawn core. Fix: clkc
+  30 to 100 ps after the opening (gain 1.849 at tt), at the cost of about 12 mV of aperture error
+  at ss (pending `aperture_skew`). Widening the clkc inverter on c2b delayed p1eb as well, so
+  clkc branches from c2a.
+- **Comparator speed-ups.** A tail twice as wide saved 15 ps, 2 um latch devices cost 22 ps and
+  smaller reset and buffer devices changed 3 ps or less. None was adopted (837 ps at ss_cold with
+  5 mV of overdrive, pending `comparator_delay`).
+
+## Planted faults, third pass
+- **Zero resistor with w and l swapped.** A first candidate for a new circuit fault, the bias
+  servo's zero resistor drawn 2 x 0.5 um instead of 0.5 x 2 um, left the servo margin at 68.9 deg
+  or more (`bias` at every corner), so it would not be caught; it was not kept. The kept fault,
+  the input boosters referenced to vcm, gives -50.3 to -61.99 dBc of HD3 against at most -62 dBc, so every corner fails.
