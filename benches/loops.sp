@@ -2,7 +2,26 @@ Krevan loops: loop gain and phase margin of the six MDAC loops in phi2
 .include ../spice/classab_amp.spice
 .include ../spice/capsplit.spice
 .include switches.spice
+.include ../spice/subdac.spice
 .include nextload.spice
+
+* DRAWN CORE WIRING
+* One side's wiring capacitance from the drawn core's extraction (pex of signoff/mdac_core.toml,
+* 2026-12-20, at tt), with the nets that sit still in phi2 (vss, vdd, vcm, the bias lines and the
+* input) lumped as ground. The loops are judged on transistors, so the network is rebuilt from
+* the core's parts with these in place of the schematic's.
+.subckt corewiring plate ngate pgate out vss
+xplate plate vss cparasitic c=25f
+xngate ngate vss cparasitic c=11f
+xpgate pgate vss cparasitic c=18f
+xout out vss cparasitic c=17f
+xgates ngate pgate cparasitic c=7.6f
+xnplate ngate plate cparasitic c=5.2f
+xpplate pgate plate cparasitic c=4.4f
+xplateout plate out cparasitic c=4.3f
+xnout ngate out cparasitic c=2.7f
+xpout pgate out cparasitic c=2.5f
+.ends corewiring
 
 * PHI2 NETWORK
 * Both sides of the MDAC as they stand in phi2: plates on the reference switches (side p at vrefp,
@@ -16,8 +35,7 @@ Krevan loops: loop gain and phase margin of the six MDAC loops in phi2
 xarray platep ngatep pgatep outp platen ngaten pgaten outn vss capsplit
 xampp ndevp pdevp ampp vdd vss classab_amp
 xampn ndevn pdevn ampn vdd vss classab_amp
-xreferencep vrefp platep vdd vss vdd vss tgate wn=40u wp=40u ngn=10 ngp=10   ; sub-DAC switch, about 150 ohm at tt
-xreferencen vrefn platen vdd vss vdd vss tgate wn=40u wp=40u ngn=10 ngp=10
+xdac vdd vdd vdd vss vrefp vcm vrefn platep platen vdd vss subdac   ; decision +1 held through phi2
 xinputp vcm platep vss vdd vdd vss inputswitch
 xinputn vcm platen vss vdd vdd vss inputswitch
 xbiasnp vbn ngatep vcm vss vdd vdd vss biasswitch
@@ -30,14 +48,9 @@ xcompensatepp pgatep vdd cap_cmim w=2.3u l=2.3u
 xcompensatepn pgaten vdd cap_cmim w=2.3u l=2.3u
 xresetp vcm outp vss vdd vdd vss resetswitch
 xresetn vcm outn vss vdd vdd vss resetswitch
-xwireplatep platep vss cparasitic c=8f   ; estimate of the plate route
-xwireplaten platen vss cparasitic c=8f   ; estimate
-xwirengatep ngatep vss cparasitic c=3f   ; estimate
-xwirengaten ngaten vss cparasitic c=3f   ; estimate
-xwirepgatep pgatep vss cparasitic c=3f   ; estimate
-xwirepgaten pgaten vss cparasitic c=3f   ; estimate
-xwireoutp outp vss cparasitic c=8f       ; estimate
-xwireoutn outn vss cparasitic c=8f       ; estimate
+xwirep platep ngatep pgatep outp vss corewiring
+xwiren platen ngaten pgaten outn vss corewiring
+xwireplates platep platen cparasitic c=2f
 
 * next-stage load, connected: its input switch on, its hold switches off
 xconnectboostp outp connectgatep vdd vss vdd vss inputbooster

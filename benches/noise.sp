@@ -2,6 +2,7 @@ Krevan noise: input-referred noise estimate from kT/C plus .noise, phi1 sampled 
 .include ../spice/mdac_core.spice
 .include ../spice/classab_amp.spice
 .include ../spice/switch_boost.spice
+.include ../spice/subdac.spice
 .include nextload.spice
 
 * The sampled noise of a clocked circuit is estimated here from two stationary .noise runs,
@@ -41,14 +42,14 @@ hsumpn sense sum3 vsensepn -1
 .ends phase1
 
 * PHI2 NETWORK
-* mdac_core in the amplification phase on the reference switches (sub-DAC level vcm), every
+* mdac_core in the amplification phase on the sub-DAC's reference switches (decision +1, so
+* platep on vrefp and platen on vrefn), every
 * switch of the core off with its gate port on vss, and the next-stage load connected. Islands
 * and outputs sit at their DC point through 1 GH inductors, open above 100 kHz.
 .subckt phase2 outp outn refp refn vbn vbp vcm inputgate vdd vss
 xcore vcm vcm platep platen outp outn ngatep ngaten pgatep pgaten vbn vbn vbp vbp vcm
 + vss vss vss vss vss vss vss vss vdd vdd vss mdac_core
-xreferencep refp platep vdd vss vdd vss tgate wn=40u wp=40u ngn=10 ngp=10   ; sub-DAC switch, about 150 ohm at tt
-xreferencen refn platen vdd vss vdd vss tgate wn=40u wp=40u ngn=10 ngp=10
+xdac vdd vdd vdd vss refp vcm refn platep platen vdd vss subdac
 
 * next-stage load, connected: its input switch on, its hold switches off
 xloadboostp outp loadgatep vdd vss vdd vss inputbooster
@@ -84,8 +85,8 @@ rcm cmsource vcm 10
 vinsource insource 0 {vdd/2}
 rsourcep insource vinp 25
 rsourcen insource vinn 25
-vrefsource refsource 0 dc {vdd/2} ac 0.5
-vrefbar refbar 0 dc {vdd/2} ac -0.5
+vrefsource refsource 0 dc {vdd/2+0.125} ac 0.5
+vrefbar refbar 0 dc {vdd/2-0.125} ac -0.5
 rrefp refsource refp 10
 rrefn refbar refn 10
 

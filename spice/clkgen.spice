@@ -8,6 +8,8 @@ xp out in vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={ng}   ; 2.5 times the NMOS for
 * run at a higher fanout, so each true and complement pair crosses close together at tt.
 * The loads are the booster enables of switch_boost (about 7 fF on en and 3 fF on enb per
 * booster), the injection-compensation caps of mdac_core and the comparator and sub-DAC gates.
+* Each chain starts at the minimum inverter (0.3/0.75 um, a light load on the bench clock) and
+* grows by about 2 a stage towards its last, which is sized for its load below.
 .subckt clkgen phi1 phi1e phi2 p1 p1b p1e p1eb p2 p2b clkc vdd vss
 
 * P1
@@ -33,7 +35,7 @@ xc2c c2b p1eb vdd vss clock_inverter wn=3.5u wp=8.75u    ; sampling edge: enb of
 * ahead of the opening, 1.828 with it 20 to 55 ps after). xc2j is sized so that the decision
 * lands 30 to 100 ps after the opening over the corners, which keeps the kick out of the sample
 * (gain 1.848 at tt) for about 12 mV of aperture error at the 39 MHz full-scale slope.
-xc2j c2a c2j vdd vss clock_inverter wn=0.3u wp=0.75u
+xc2j c2a c2j vdd vss clock_inverter wn=0.3u wp=0.75u      ; minimum, for the delay above
 xc2k c2j clkc vdd vss clock_inverter wn=2u wp=5u           ; two comparator clock inputs, about 25 fF
 
 * P2

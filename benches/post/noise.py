@@ -109,7 +109,7 @@ frequency, powers, total = device_powers(folder / "phase2.txt")
 powers = with_roles(powers, roles)
 groups = [
     ("amplifier", [".xamplify.xcore.xamp"]),
-    ("reference_switch", [".xamplify.xreference", "rref"]),
+    ("reference_switch", [".xamplify.xdac", "rref"]),
     ("load_switch", [".xamplify.xload"]),
     ("off_switches", [".xamplify.xcore.xinput", ".xamplify.xcore.xbias", ".xamplify.xcore.xreset"]),
 ]

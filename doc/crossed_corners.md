@@ -18,9 +18,9 @@ extracted MDAC core with every other block as schematic.
 |---|---|---|---|---|---|---|
 | residue gain (`residue`) | 1.80 to 2.00 | 1.853 | 1.847 | 1.802 | 1.809 | 1.874 |
 | phi2 output common mode from vdd/2, mV (`residue`) | | -3.5 | -13.2 | -6.6 | -16.9 | -11.2 |
-| noise at 85 C, uV (`noise`) | 300 | 241.1 | 239.3 | 252.7 | 257.5 | 227.7 |
+| noise at 85 C, uV (`noise`) | 300 | 234.3 | 234.3 | 247.3 | 249.7 | 222.3 |
 | load memory, uV (`memory`) | 50 | 7.5 | 7.0 | 19.9 | 13.8 | 2.6 |
-| least phase margin, deg (`loops`) | 60 | 111.9 | 111.1 | 112.4 | 114.0 | 109.6 |
+| least phase margin, deg (`loops`) | 60 | 111.2 | 110.5 | 112.0 | 113.2 | 109.2 |
 | upper threshold error, no mismatch, mV (`subadc`) | 80 | 6.8 | 4.9 | 7.8 | 11.6 | 9.9 |
 | lower threshold error, no mismatch, mV (`subadc`) | 80 | 6.4 | 4.8 | 7.6 | 11.5 | 10.2 |
 | switch HD3, dBc (`switch`) | -62 | -96.4 | -99.1 | -99.7 | -100.8 | -98.0 |

@@ -184,3 +184,9 @@ Second pass (bootstrapped switches, faster loop):
   servo's zero resistor drawn 2 x 0.5 um instead of 0.5 x 2 um, left the servo margin at 68.9 deg
   or more (`bias` at every corner), so it would not be caught; it was not kept. The kept fault,
   the input boosters referenced to vcm, gives -50.3 to -61.99 dBc of HD3 against at most -62 dBc, so every corner fails.
+- **Stand-ins in the loops and noise benches.** Both rebuilt the phi2 reference path with a
+  40/40 um transmission gate in place of the sub-DAC, and the loops bench kept the first cut's
+  wire estimates (3 fF on a gate island, 8 fF on a plate or output) after the core was drawn with
+  11 to 25 fF a net. Fix: both instantiate `subdac` with decision +1 held, and the loops bench
+  carries each side's extracted wiring from the drawn core. At tt the noise moved from 240.2 to
+  234.3 uV (reference term 68 to 58 uV) and the least phase margin from 111.5 to 110.9 deg.
