@@ -5,7 +5,7 @@ The plan was reviewed three times: once before any circuit (findings 1 to 8), on
 of the model and the bench load (cases A and B), and once after the first transistor-level landing
 (findings 9 to 12). Each line keeps the failing case, its severity, the fix or the reason for none,
 and the test or run that covers it with its result. Figures come from the CI run of 2026-12-20
-(``make test`` in a clean clone, ``signoff run`` of both configurations) unless another run is
+(``make test`` in a clean clone of commit f616570, ``signoff run`` of both configurations) unless another run is
 named. The MDAC core is drawn and extracted; every other block is simulated as its schematic.
 
 .. list-table::
@@ -36,7 +36,7 @@ named. The MDAC core is drawn and extracted; every other block is simulated as i
      - High
      - Each side broken at the output (T_n + T_p), each gate loop with its sibling opened, gates
        held by 1 GH inductors, a loop with no crossover fails.
-     - ``loops`` at every corner, row ``phase_margin``: at least 110.6 deg at every corner (schematic parts). The planted
+     - ``loops`` at every corner, row ``phase_margin``: at least 110.2 deg at every corner (schematic parts with the drawn core's extracted wiring and the sub-DAC's own switches). The planted
        ``slow_load_switch`` is not caught, because a resistive load switch adds phase lead
        (listed miss).
    * - 4
@@ -60,7 +60,7 @@ named. The MDAC core is drawn and extracted; every other block is simulated as i
      - High
      - All terms counted; reset switch about 60 ohm; phi1 charge integrated from the sensed
        current.
-     - ``noise`` at 85 C at every corner, on the extracted core, each term printed: 240.2 uV at tt, 234.4 ss_cold and ss_hot, 249.8 ff_cold, stated as an estimate from kT/C plus .noise.
+     - ``noise`` at 85 C at every corner, on the extracted core, each term printed: 234.3 uV at tt, 226.3 ss_cold and ss_hot, 245.0 ff_cold, stated as an estimate from kT/C plus .noise.
    * - 7
      - Calibration tables are biased at sub-range edges by a ramp that ends mid-bin.
      - Medium
@@ -70,7 +70,7 @@ named. The MDAC core is drawn and extracted; every other block is simulated as i
      - CI would not fit its time.
      - Medium
      - Per-run budgets, faults aimed at short benches.
-     - CI duration: 12 minutes on 8 cores, 84 core-minutes of CPU, for pytest, both ``signoff run`` configurations and their faults (the first landing took 52 minutes).
+     - CI duration: 10 minutes on 8 cores, 73 core-minutes of CPU, for pytest, both ``signoff run`` configurations and their faults (the first landing took 52 minutes).
    * - A
      - The model applies switch distortion as a cubic of the sampled value, so the slow
        calibration ramp learns it and the calibrated SNDR reads about 12 dB optimistic.
@@ -102,7 +102,7 @@ named. The MDAC core is drawn and extracted; every other block is simulated as i
      - High
      - Unit cap 4.7 to 5.6 um, six-finger inverters, wider switches; the crossed corner is a
        recorded make target.
-     - ``make crossed`` (doc/crossed_corners.md): 257.5 uV on the extracted core at ss, 1.14 V,
+     - ``make crossed`` (doc/crossed_corners.md): 249.7 uV on the extracted core at ss, 1.14 V,
        85 C with cap bcs; residue gain 1.809 there (pending ``crossed_gain_margin``).
    * - 11
      - The phi1 noise term can't be sensed on the extracted core, which has no inner nodes.

@@ -44,22 +44,23 @@ calibration logic are not built yet.
 ![MDAC core layout](doc/mdac_core_layout.png)
 
 ## Results
-Every figure below comes from one CI run, `.ci/run` (`make test`) in a clean clone on 2026-12-20,
-which took 12 minutes on 8 cores (84 core-minutes of CPU). `signoff run signoff/mdac_core.toml`
-ended SIGNOFF PASS and `signoff run signoff/krevan.toml` ended SIGNOFF OPEN, with every failing
-item on `signoff/pending`. The MDAC core is extracted in every row that uses it (residue, noise,
-memory, power, subadc, switch); the loops and baseline benches rebuild the phi2 network from the
-core's schematic parts, and every other block is schematic. Rows with samples give mean - 3 sigma
-to mean + 3 sigma of 30 fixed-seed mismatch samples. Noise is an estimate from kT/C plus .noise at
-85 C, not a periodic noise analysis.
+Every figure below comes from one CI run, `.ci/run` (`make test`) in a clean clone of commit
+f616570 on 2026-12-20, which took 10 minutes on 8 cores (73 core-minutes of CPU).
+`signoff run signoff/mdac_core.toml` ended SIGNOFF PASS and `signoff run signoff/krevan.toml`
+ended SIGNOFF OPEN, with every failing item on `signoff/pending`. The MDAC core is extracted in
+every row that uses it (residue, noise, memory, power, subadc, switch). The loops bench rebuilds
+the phi2 network from the core's schematic parts with the drawn core's extracted wiring, the
+baseline bench from the schematic parts with wire-load estimates, and every other block is
+schematic. Rows with samples give mean - 3 sigma to mean + 3 sigma of 30 fixed-seed mismatch
+samples. Noise is an estimate from kT/C plus .noise at 85 C, not a periodic noise analysis.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|---|
 | `residue_gain` | >= 1.8, <= 2 | V/V | 1.849 | 1.867 | 1.839 | 1.845 | met, extracted core |
 | `residue_gain_mismatch` | >= 1.8, <= 2, mean +/- 3 sigma of 30 | V/V | 1.843 to 1.853 |  |  |  | met, extracted core |
 | `stage_tt` | >= 1.8, <= 2 | V/V | 1.849 |  |  |  | met, extracted core |
-| `phase_margin` | >= 60 | deg | 111.5 | 113.7 | 113.0 | 110.6 | met, schematic |
-| `noise` | <= 300 | uV | 240.2 | 234.4 | 234.4 | 249.8 | met, extracted core |
+| `phase_margin` | >= 60 | deg | 110.9 | 112.5 | 112.1 | 110.2 | met, schematic parts with extracted wiring |
+| `noise` | <= 300 | uV | 234.3 | 226.3 | 226.3 | 245.0 | met, extracted core |
 | `threshold_error_high` | >= -80, <= 80, mean +/- 3 sigma of 30 | mV | -8.1 to 39.1 | -1.1 to 44.0 | -4.2 to 45.4 | -7.7 to 38.0 | met, extracted core |
 | `threshold_error_low` | >= -80, <= 80, mean +/- 3 sigma of 30 | mV | -6.4 to 38.6 | 2.7 to 40.9 | -0.9 to 41.3 | -6.2 to 34.4 | met, extracted core |
 | `power` | <= 1.2 | mW | 1.072 |  |  |  | met, extracted core |
