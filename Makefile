@@ -43,3 +43,9 @@ crossed: deps layout
 # GENERATED FILES
 tables:
 	$(PYTHON) sizing/sweep.py
+
+# CALIBRATION LOGIC
+.PHONY: logic
+
+logic: deps
+	$(PYTHON) tb/bench.py logic

@@ -106,7 +106,7 @@ module krevan_calib #(
   // SEQUENCE
   typedef enum logic [1:0] {CLEAR, FILL, FINISH, RUN} state_t;
   typedef enum logic [3:0] {
-    F_READ, F_LOAD, F_CENTRE, F_INPUT, F_SPAN, F_SLOPE, F_WRITE, F_NEXT, F_TAIL
+    F_READ, F_LOAD, F_START, F_CENTRE, F_INPUT, F_SPAN, F_SLOPE, F_WRITE, F_NEXT, F_TAIL
   } step_t;
 
   state_t state;
@@ -114,7 +114,9 @@ module krevan_calib #(
 
   // fill
   logic  [7:0] clear_address;
-  logic        phase, started, pending;
+  logic  [1:0] phase;                 // read, hold, write
+  logic        started, pending;
+  logic [63:0] held_word;
   logic  [7:0] pending_address;
   logic  [7:0] pending_low;
   logic signed [15:0] pending_x;
@@ -172,7 +174,7 @@ module krevan_calib #(
       state <= CLEAR;
       step <= F_READ;
       clear_address <= '0;
-      phase <= 1'b0;
+      phase <= '0;
       started <= 1'b0;
       pending <= 1'b0;
       divide_steps <= '0;
@@ -190,17 +192,20 @@ module krevan_calib #(
             state <= FILL;
         end
 
-        // Read a sample's word on one clock and write it back on the next
+        // A sample's word is read, held and written back over three clocks, so that no path
+        // runs from the SRAM output through the adders into its input
         FILL: begin
-          phase <= ~phase;
-          if (!phase && in_cal) begin
+          phase <= phase == 2'd2 ? 2'd0 : phase + 1'b1;
+          if (phase == 2'd0 && in_cal) begin
             started <= 1'b1;
             pending <= 1'b1;
             pending_address <= {in_range, in_code[13:8]};
             pending_low <= in_code[7:0];
             pending_x <= in_ramp;
           end
-          if (phase && pending)
+          if (phase == 2'd1)
+            held_word <= mem_data_out;
+          if (phase == 2'd2)
             pending <= 1'b0;
           if (started && !in_cal && !pending) begin
             state <= FINISH;
@@ -220,9 +225,13 @@ module krevan_calib #(
               bin_count <= word_count;
               bin_code_sum <= word_code_sum;
               bin_input_sum <= word_input_sum;
-              if (word_count >= LEAST_COUNT) begin
-                quotient <= DIVIDEND_BITS'({word_code_sum, 4'b0}) + DIVIDEND_BITS'(word_count >> 1);
-                divisor <= DIVISOR_BITS'(word_count);
+              step <= F_START;
+            end
+
+            F_START: begin
+              if (bin_count >= LEAST_COUNT) begin
+                quotient <= DIVIDEND_BITS'({bin_code_sum, 4'b0}) + DIVIDEND_BITS'(bin_count >> 1);
+                divisor <= DIVISOR_BITS'(bin_count);
                 remainder <= '0;
                 divide_steps <= DIVIDEND_BITS;
                 step <= F_CENTRE;
@@ -323,13 +332,13 @@ module krevan_calib #(
         mem_address = clear_address;
       end
       FILL: begin
-        if (!phase && in_cal) begin
+        if (phase == 2'd0 && in_cal) begin
           mem_enable = 1'b1;
-        end else if (phase && pending) begin
+        end else if (phase == 2'd2 && pending) begin
           mem_enable = 1'b1;
           mem_write = 1'b1;
           mem_address = pending_address;
-          mem_data_in = accumulate(mem_data_out, pending_low, pending_x);
+          mem_data_in = accumulate(held_word, pending_low, pending_x);
         end
       end
       FINISH: begin
