@@ -116,12 +116,11 @@ module krevan_calib #(
   logic  [7:0] clear_address;
   logic  [1:0] phase;                 // read, hold, write
   logic        started, pending;
-  logic [63:0] held_word;
   logic  [7:0] pending_address;
   logic  [7:0] pending_low;
   logic signed [15:0] pending_x;
 
-  // finishing pass
+  // finishing pass, whose bin registers also hold a word in the fill
   logic        [1:0] range;
   logic        [5:0] bin, write_bin, write_from;
   logic        [1:0] found;            // valid bins so far, up to 2
@@ -203,8 +202,11 @@ module krevan_calib #(
             pending_low <= in_code[7:0];
             pending_x <= in_ramp;
           end
-          if (phase == 2'd1)
-            held_word <= mem_data_out;
+          if (phase == 2'd1) begin
+            bin_count <= word_count;
+            bin_code_sum <= word_code_sum;
+            bin_input_sum <= word_input_sum;
+          end
           if (phase == 2'd2)
             pending <= 1'b0;
           if (started && !in_cal && !pending) begin
@@ -338,7 +340,7 @@ module krevan_calib #(
           mem_enable = 1'b1;
           mem_write = 1'b1;
           mem_address = pending_address;
-          mem_data_in = accumulate(held_word, pending_low, pending_x);
+          mem_data_in = accumulate({1'b0, bin_input_sum, bin_code_sum, bin_count}, pending_low, pending_x);
         end
       end
       FINISH: begin

@@ -190,3 +190,16 @@ Second pass (bootstrapped switches, faster loop):
   11 to 25 fF a net. Fix: both instantiate `subdac` with decision +1 held, and the loops bench
   carries each side's extracted wiring from the drawn core. At tt the noise moved from 240.2 to
   234.3 uV (reference term 68 to 58 uV) and the least phase margin from 111.5 to 110.9 deg.
+
+## Calibration logic
+- **Fill path from the SRAM output back to its input.** Reading a bin's word and writing back
+  the sum on the next clock put the SRAM's 5.4 ns access, a 29-bit adder and the input setup in
+  one cycle: 1.75 ns of slack at the slow library (1.08 V, 125 C, 5% late derate, no wires) in a
+  trial synthesis with Yosys and OpenSTA, before placement across a 784 um wide macro. Fix: the
+  word is read, held in a register and written back over three clocks, one sample in three, and
+  the finishing pass registers a word before it adds to it. The same trial then gave 3.5 ns of
+  slack, on the correction's subtraction.
+- **Ramp short of full scale.** A calibration ramp from -0.4925 V (calib bench, noise off, cubic
+  -0.2) left the codes of the last 7.5 mV to the extended outer segment, and the worst error was
+  0.63 LSB at -0.5 V against 0.5. Fix: the ramp covers the full scale, and its ends still fall
+  inside the outer bins (44% and 70% filled), which the bench checks.
