@@ -163,7 +163,9 @@ static sweep's worst error was 0.94 mV and the sine's 0.79 mV, with 0.235 mV rms
 
 The planted fault `breakpoint_at_bin_middle` puts each breakpoint at its bin's middle code
 instead of the bin's mean code. Full bins stay within 0.3 LSB, but the bins cut by an edge move
-by up to half a bin, and the calib bench reads 10.4 LSB (row `calibration_cubic`).
+by up to half a bin. The same `signoff sim` of calib on a copy with the patch applied read 10.4 LSB
+(row `calibration_cubic` missed), and the logic bench counted 3 failures (static sweep 2.4 mV,
+sine 2.7 mV, second sweep 2.2 mV).
 
 ## Limits of use
 - The ramp must cover the full scale. A ramp from -0.4925 V left 7.5 mV below it to the
