@@ -1,0 +1,351 @@
+"""Model bench: block simulations at the corner, fits, then the stage model and calibration in Icarus."""
+
+import math
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from krevan import gainfit, modelfit, spectrum, wrdata  # noqa: E402
+from model import decks  # noqa: E402
+
+PERIOD = 12.5e-9
+RATE = 1 / PERIOD
+VR = 0.5
+AMPLITUDE = VR * 10 ** (-1 / 20)    # -1 dBFS
+TONE = 39e6
+RECORD = 8192
+BACK_END_BITS = 14
+RAMP_LSB = 1 / 65536                # ramp_x, V
+RAMP_SAMPLES = 65536
+SETTLE_SAMPLES = 4096               # sine samples before the record, for the tables' finishing pass
+STAIRCASE = (-0.45, -0.22, -0.08, 0.08, 0.22, 0.45)   # the residue deck's levels
+STAIRCASE_REPEATS = 64
+SEED = 1
+KIT_SRAM = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_sram" / "verilog"
+CALIBRATION = ROOT / "rtl" / "krevan_calib.sv"
+
+# settling deck: phi2 of conversion 1, and the sweep of conversion 2 with its corners
+STEP_WINDOW = (19.5e-9, 34.4e-9)
+SWEEP_WINDOW = (48.5e-9, 168.5e-9)
+SWEEP_CORNERS = (48.5e-9, 78.5e-9, 138.5e-9, 168.5e-9)
+SWEEP_GUARD = 3e-9                  # after each corner, where the reference switches catch up
+SWEEP_PLATE_OFFSET = 0.25           # sampled input of conversion 2, V
+
+# switch deck: the sampling instants (phi1e falls) of the periods after the first
+SWITCH_INSTANT = 6.0e-9
+SWITCH_PERIODS = range(1, 25)
+
+# The switch deck's own control block writes the plates only; this one also writes the source.
+SWITCH_CONTROL = """
+set num_threads=1
+save v(platep) v(platen) v(sourcep) v(sourcen)
+tran 25p 312.5n 0 200p
+set wr_singlescale
+set wr_vecnames
+wrdata switch.txt v(platep) v(platen) v(sourcep) v(sourcen)
+"""
+
+
+def say(name, value, digits=4):
+    print(f"{name} = {value:.{digits}f}", flush=True)
+
+
+# BLOCK SIMULATIONS
+
+def phase2_network(folder, header, netlist, times):
+    split, devices = decks.split_core(Path(netlist).read_text())
+    text = decks.assemble("model/phase2.sp", header, netlist, extra=split)
+    _, times["phase2"] = decks.run(folder, "phase2", text, outputs=["phase2.txt"])
+    run = wrdata.read(folder / "phase2.txt")
+    pick = {name: complex(run[f"{name}_re"][0], run[f"{name}_im"][0]) for name in ("closed", "split", "tv", "ti")}
+    if abs(pick["split"] - pick["closed"]) > 1e-4 * abs(pick["closed"]):
+        raise decks.SimulationError("the split core's closed loop differs from mdac_core's")
+    loop = modelfit.loop_gain(pick["tv"], pick["ti"])
+    g_inf, t = modelfit.asymptotic_gain(pick["closed"], loop)
+    return {"closed": abs(pick["closed"]), "g_inf": g_inf, "loop_gain": t,
+            "loop_phase_deg": math.degrees(np.angle(loop)), "split_devices": devices}
+
+
+def settling(folder, header, netlist, times):
+    text = decks.assemble("model/settling.sp", header, netlist)
+    _, times["settling"] = decks.run(folder, "settling", text, outputs=["settling.txt"])
+    run = wrdata.read(folder / "settling.txt")
+    tau, final = modelfit.settling_tau(run["time"], run["vout"], *STEP_WINDOW)
+
+    time_points = run["time"]
+    chosen = (time_points > SWEEP_WINDOW[0]) & (time_points < SWEEP_WINDOW[1])
+    for corner in SWEEP_CORNERS:
+        chosen &= ~((time_points > corner) & (time_points < corner + SWEEP_GUARD))
+    ideal = SWEEP_PLATE_OFFSET - run["plate"]
+    rate = np.gradient(ideal, time_points)
+    static = modelfit.static_transfer(ideal[chosen], run["vout"][chosen], rate[chosen])
+    return {"tau": tau, "step_final": final, **static}
+
+
+def switch(folder, header, netlist, times):
+    text = decks.assemble("benches/switch.sp", header, netlist, control=SWITCH_CONTROL)
+    _, times["switch"] = decks.run(folder, "switch", text, outputs=["switch.txt"])
+    deck = decks.post("benches/post/switch.py", folder)
+    run = wrdata.read(folder / "switch.txt")
+    time_points = run["time"]
+    source = run["v(sourcep)"] - run["v(sourcen)"]
+    plate = run["v(platep)"] - run["v(platen)"]
+    instants = SWITCH_INSTANT + PERIOD * np.array(SWITCH_PERIODS)
+    if instants[-1] > time_points[-1]:
+        raise decks.SimulationError("switch: the run ends before the last sampling instant")
+
+    # Source and plate share the simulator's time points, so their interpolation errors cancel
+    def at(values):
+        return np.interp(instants, time_points, values)
+    (d0, d1, d2), misfit = modelfit.tracking_delay(at(source), at(np.gradient(source, time_points)),
+                                                   at(source - plate))
+    return {"d0": d0, "d1": d1, "d2": d2, "misfit": misfit, "deck_hd3_dbc": deck["hd3_dbc"]}
+
+
+def subadc(folder, header, netlist, times):
+    text = decks.assemble("benches/subadc.sp", header, netlist)
+    _, times["subadc"] = decks.run(folder, "subadc", text, outputs=["subadc.txt"])
+    figures = decks.post("benches/post/subadc.py", folder)
+    result = {}
+    for name, nominal in (("hi", 125.0), ("lo", -125.0)):
+        rise, fall = figures[f"thr_err_{name}_rise_mv"], figures[f"thr_err_{name}_fall_mv"]
+        result[name] = modelfit.static_threshold(nominal, rise, fall)
+        result[f"{name}_rise"], result[f"{name}_fall"] = rise, fall
+    return result
+
+
+def noise(folder, header, netlist, times):
+    text = decks.assemble("benches/noise.sp", header, netlist)
+    _, times["noise"] = decks.run(folder, "noise", text, outputs=["phase1.txt", "phase2.txt", "scale.txt"])
+    return decks.post("benches/post/noise.py", folder)["vn_in_uv"]
+
+
+def memory(folder, header, netlist, times, gain):
+    text = decks.assemble("benches/memory.sp", header, netlist)
+    log, times["memory"] = decks.run(folder, "memory", text)
+    figures = decks.printed(log)
+    missing = [name for name in ("before", "flipped", "after") if name not in figures]
+    if missing:
+        raise decks.SimulationError(f"memory: no {', '.join(missing)} in the log")
+    return modelfit.memory_per_step(figures["before"], figures["flipped"], figures["after"], gain)
+
+
+def residue(folder, header, netlist, times):
+    text = decks.assemble("benches/residue.sp", header, netlist)
+    _, times["residue"] = decks.run(folder, "residue", text, outputs=["residue.txt"])
+    return decks.post("benches/post/residue.py", folder)["gain"]
+
+
+# MODEL IN ICARUS
+
+def compile_model(folder, calibration):
+    sources = [ROOT / "model" / "krevan_stage.sv", ROOT / "model" / "stage_tb.sv"]
+    options = []
+    if calibration:
+        sources += [CALIBRATION, KIT_SRAM / "RM_IHPSG13_1P_256x64_c2_bm_bist.v",
+                    KIT_SRAM / "RM_IHPSG13_1P_core_behavioral_bm_bist.v"]
+        options = ["-DCALIBRATION"]
+    target = folder / ("stage_calibrated.vvp" if calibration else "stage.vvp")
+    done = subprocess.run(["iverilog", "-g2012", *options, "-o", str(target), *map(str, sources)],
+                          capture_output=True, text=True, timeout=300)
+    if done.returncode:
+        raise decks.SimulationError(f"iverilog: {(done.stdout + done.stderr).strip()[-1000:]}")
+    return target
+
+
+def simulate(folder, program, name, parameters, vin, slope, cal=None, ramp=None):
+    """Runs the compiled model on one stimulus; returns dhi, dlo, code, x_out, x_valid per sample."""
+    cal = np.zeros(len(vin), dtype=int) if cal is None else cal
+    ramp = np.zeros(len(vin), dtype=int) if ramp is None else ramp
+    stimulus, record = folder / f"{name}_stimulus.txt", folder / f"{name}_record.txt"
+    rows = np.column_stack([vin, slope, cal, ramp])
+    np.savetxt(stimulus, rows, fmt=["%.12e", "%.12e", "%d", "%d"])
+    record.unlink(missing_ok=True)
+    plusargs = [f"+{key}={value:.9g}" if isinstance(value, float) else f"+{key}={value}"
+                for key, value in parameters.items()]
+    done = subprocess.run(["vvp", "-n", str(program), f"+stimulus={stimulus}", f"+record={record}", *plusargs],
+                          capture_output=True, text=True, timeout=1200)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode or "FATAL" in done.stdout.upper() or not record.is_file():
+        raise decks.SimulationError(f"vvp {name}: {(done.stdout + done.stderr).strip()[-800:]}")
+    try:
+        table = np.loadtxt(record, dtype=np.int64, ndmin=2)
+    except ValueError as error:
+        raise decks.SimulationError(f"vvp {name}: the record holds an unknown or garbled value ({error})") from None
+    if table.shape != (len(vin), 5):
+        raise decks.SimulationError(f"vvp {name}: {table.shape[0]} samples recorded of {len(vin)}")
+    return {key: table[:, i] for i, key in enumerate(("dhi", "dlo", "code", "x_out", "x_valid"))}
+
+
+def residue_volts(code):
+    return (np.asarray(code, dtype=float) + 0.5) / 2**BACK_END_BITS * 2 * VR - VR
+
+
+def decisions(record):
+    if np.any((record["dhi"] == 1) & (record["dlo"] == 0)):
+        raise decks.SimulationError("the model set dhi with dlo clear")
+    return record["dhi"] + record["dlo"] - 1
+
+
+def coherent_cycles(length, frequency):
+    """The prime number of cycles in length samples nearest the frequency."""
+    target = frequency / RATE * length
+
+    def prime(n):
+        return n > 1 and all(n % k for k in range(2, math.isqrt(n) + 1))
+    candidates = sorted(range(int(target) - 50, int(target) + 50), key=lambda n: abs(n - target))
+    return next(n for n in candidates if prime(n) and n < length / 2)
+
+
+def staircase_gain(folder, program, parameters):
+    vin = np.repeat(STAIRCASE, STAIRCASE_REPEATS)
+    record = simulate(folder, program, "staircase", parameters, vin, np.zeros_like(vin))
+    code = decisions(record).reshape(len(STAIRCASE), STAIRCASE_REPEATS)[:, 4:]
+    levels = residue_volts(record["code"]).reshape(len(STAIRCASE), STAIRCASE_REPEATS)[:, 4:]
+    if np.any(code != code[:, :1]):
+        raise decks.SimulationError("the model's decision changed within a staircase level")
+    gain, _ = gainfit.fit_residue(np.array(STAIRCASE), levels.mean(axis=1), code[:, 0])
+    return gain
+
+
+def tone_record(length):
+    cycles = coherent_cycles(RECORD, TONE)
+    n = np.arange(length)
+    angle = 2 * np.pi * cycles * n / RECORD
+    return cycles, AMPLITUDE * np.sin(angle), AMPLITUDE * 2 * np.pi * cycles / RECORD * RATE * np.cos(angle)
+
+
+def rms_error(result):
+    """Input-referred rms of everything but the tone, from a tone analysis."""
+    return result["amplitude"] / math.sqrt(2) * 10 ** (-result["sndr_db"] / 20)
+
+
+# MAIN
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    corner, temperature = os.environ.get("SIGNOFF_CORNER", "?"), os.environ.get("SIGNOFF_TEMP", "?")
+    decks.spiceinit(folder)
+    times = {}
+    started = time.monotonic()
+
+    # BLOCKS AT THE CORNER
+    network = phase2_network(folder, header, netlist, times)
+    settled = settling(folder, header, netlist, times)
+    tracking = switch(folder, header, netlist, times)
+    thresholds = subadc(folder, header, netlist, times)
+    noise_uv = noise(folder, header, netlist, times)
+    memory_v = memory(folder, header, netlist, times, network["closed"])
+    transistor_gain = residue(folder, header, netlist, times)
+
+    parameters = {
+        "g_inf": network["g_inf"],
+        "loop_gain": network["loop_gain"],
+        "tau_ns": settled["tau"] * 1e9,
+        "cubic": settled["cubic"],
+        "offset_mv": settled["offset"] * 1e3,
+        "delay_ps": tracking["d0"] * 1e12,
+        "delay_lin_ps": tracking["d1"] * 1e12,
+        "delay_quad_ps": tracking["d2"] * 1e12,
+        "noise_uv": noise_uv,
+        "thr_hi_mv": thresholds["hi"],
+        "thr_lo_mv": thresholds["lo"],
+        "memory_uv": memory_v * 1e6,
+        "seed": SEED,
+    }
+
+    print(f"note: corner {corner}, {temperature} C; the noise is taken at this corner's temperature, "
+          "not at the noise row's 85 C")
+    print(f"note: the phi2 network's split core moved {network['split_devices']} amplifier devices a side")
+    for key, value in parameters.items():
+        if key != "seed":
+            say(key, value, 6)
+    say("closed_loop_gain", network["closed"])
+    say("loop_phase_deg", network["loop_phase_deg"], 3)
+    say("static_gain", settled["gain"])
+    say("step_final_mv", settled["step_final"] * 1e3)
+    say("static_square", settled["square"], 5)
+    say("static_misfit_uv", settled["misfit_rms"] * 1e6, 1)
+    say("switch_misfit_uv", tracking["misfit"] * 1e6, 2)
+    say("switch_deck_hd3_dbc", tracking["deck_hd3_dbc"], 2)
+    for name in ("hi", "lo"):
+        say(f"thr_{name}_rise_mv", thresholds[f"{name}_rise"], 3)
+        say(f"thr_{name}_fall_mv", thresholds[f"{name}_fall"], 3)
+
+    # MODEL GAIN
+    program = compile_model(folder, calibration=False)
+    model_gain = staircase_gain(folder, program, parameters)
+    say("model_gain", model_gain)
+    say("transistor_gain", transistor_gain)
+    say("gain_diff", abs(model_gain - transistor_gain))
+
+    # SINE, UNCALIBRATED
+    cycles, vin, slope = tone_record(RECORD)
+    record = simulate(folder, program, "sine", parameters, vin, slope)
+    level = decisions(record)
+    estimate = level * VR / 2 + residue_volts(record["code"]) / 2
+    uncalibrated = spectrum.tone(estimate, cycles, RECORD)
+    say("tone_mhz", cycles / RECORD * RATE / 1e6)
+    say("sndr_uncal_db", uncalibrated["sndr_db"], 2)
+
+    # ERROR TERMS
+    delay = tracking["d0"] + tracking["d1"] * vin + tracking["d2"] * vin**2
+    switched = spectrum.tone(vin - delay * slope, cycles, RECORD)
+    gain = network["closed"]
+    residues = residue_volts(record["code"])
+    own = np.where(residues > VR / 4, 1, np.where(residues < -VR / 4, -1, 0))
+    previous = np.roll(own, 1)
+    terms = {
+        "noise": noise_uv * 1e-6,
+        "distortion": rms_error(switched),
+        "memory": abs(memory_v) * float(np.sqrt(np.mean((previous - own)[1:] ** 2))),
+        "quantization": 2 * VR / 2**BACK_END_BITS / math.sqrt(12) / gain,
+    }
+    say("switch_model_hd3_dbc", switched["hd3_dbc"], 2)
+    for name, value in terms.items():
+        say(f"error_{name}_uv", value * 1e6, 2)
+
+    # CALIBRATED
+    if not CALIBRATION.is_file():
+        say("model_seconds", time.monotonic() - started, 1)
+        for name, seconds in times.items():
+            say(f"{name}_seconds", seconds, 1)
+        raise decks.SimulationError(f"{CALIBRATION.relative_to(ROOT)} is missing, so there is no calibrated SNDR")
+    calibrated_program = compile_model(folder, calibration=True)
+    ramp_codes = np.arange(-RAMP_SAMPLES // 2, RAMP_SAMPLES // 2) * (65536 // RAMP_SAMPLES)
+    ramp_vin = ramp_codes * RAMP_LSB
+    ramp_slope = np.full(ramp_vin.size, (65536 // RAMP_SAMPLES) * RAMP_LSB * RATE)
+    _, sine_vin, sine_slope = tone_record(SETTLE_SAMPLES + RECORD)
+    vin_all = np.concatenate([ramp_vin, sine_vin])
+    slope_all = np.concatenate([ramp_slope, sine_slope])
+    cal = np.concatenate([np.ones(ramp_vin.size, dtype=int), np.zeros(sine_vin.size, dtype=int)])
+    ramp = np.concatenate([ramp_codes, np.zeros(sine_vin.size, dtype=int)])
+    record = simulate(folder, calibrated_program, "calibrated", parameters, vin_all, slope_all, cal, ramp)
+    valid = record["x_valid"][-RECORD:]
+    if not np.all(valid == 1):
+        raise decks.SimulationError(f"x_valid is low in {np.count_nonzero(valid != 1)} of the last {RECORD} samples")
+    calibrated = spectrum.tone(record["x_out"][-RECORD:] * RAMP_LSB, cycles, RECORD)
+    total = rms_error(calibrated)
+    known = math.sqrt(sum(value**2 for value in terms.values()))
+    say("error_calibration_uv", math.sqrt(max(total**2 - known**2, 0.0)) * 1e6, 2)
+    say("error_total_uv", total * 1e6, 2)
+    say("sndr_db", calibrated["sndr_db"], 2)
+
+    say("model_seconds", time.monotonic() - started, 1)
+    for name, seconds in times.items():
+        say(f"{name}_seconds", seconds, 1)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (decks.SimulationError, ValueError, KeyError, FileNotFoundError, subprocess.TimeoutExpired) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
