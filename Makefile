@@ -49,3 +49,9 @@ tables:
 
 logic: deps
 	$(PYTHON) tb/bench.py logic
+
+# MODEL
+.PHONY: model
+
+model: deps layout
+	signoff sim $(CONFIG) model --corner tt --samples 0 -j 1 --out build/sim-model

@@ -21,9 +21,9 @@ AMPLITUDE = VR * 10 ** (-1 / 20)    # -1 dBFS
 TONE = 39e6
 RECORD = 8192
 BACK_END_BITS = 14
-RAMP_LSB = 1 / 65536                # ramp_x, V
-RAMP_SAMPLES = 65536
-SETTLE_SAMPLES = 4096               # sine samples before the record, for the tables' finishing pass
+RAMP_LSB = 1 / 65536                # ramp_x and x_out, V
+CLEAR_SAMPLES = 300                 # after reset, while the calibration clears its SRAM (256 clocks)
+SETTLE_SAMPLES = 20000              # sine samples before the record, for the finishing pass (14,500 clocks)
 STAIRCASE = (-0.45, -0.22, -0.08, 0.08, 0.22, 0.45)   # the residue deck's levels
 STAIRCASE_REPEATS = 64
 SEED = 1
@@ -150,9 +150,9 @@ def compile_model(folder, calibration):
     if calibration:
         sources += [CALIBRATION, KIT_SRAM / "RM_IHPSG13_1P_256x64_c2_bm_bist.v",
                     KIT_SRAM / "RM_IHPSG13_1P_core_behavioral_bm_bist.v"]
-        options = ["-DCALIBRATION"]
+        options = ["-DCALIBRATION", "-DFUNCTIONAL"]
     target = folder / ("stage_calibrated.vvp" if calibration else "stage.vvp")
-    done = subprocess.run(["iverilog", "-g2012", *options, "-o", str(target), *map(str, sources)],
+    done = subprocess.run(["iverilog", "-g2012", *options, "-s", "stage_tb", "-o", str(target), *map(str, sources)],
                           capture_output=True, text=True, timeout=300)
     if done.returncode:
         raise decks.SimulationError(f"iverilog: {(done.stdout + done.stderr).strip()[-1000:]}")
@@ -221,6 +221,18 @@ def tone_record(length):
     return cycles, AMPLITUDE * np.sin(angle), AMPLITUDE * 2 * np.pi * cycles / RECORD * RATE * np.cos(angle)
 
 
+def calibration_run(length):
+    """Clear, one ramp_x step a clock over the full scale, then the tone: vin, slope, cal_ramp, ramp_x."""
+    ramp = np.arange(-32768, 32768)
+    ramp = np.concatenate([np.full(CLEAR_SAMPLES, ramp[0]), ramp])
+    slope = np.where(np.arange(ramp.size) < CLEAR_SAMPLES, 0.0, RAMP_LSB * RATE)
+    _, sine, sine_slope = tone_record(length)
+    cal = np.concatenate([np.zeros(CLEAR_SAMPLES, dtype=int), np.ones(ramp.size - CLEAR_SAMPLES, dtype=int),
+                          np.zeros(length, dtype=int)])
+    return (np.concatenate([ramp * RAMP_LSB, sine]), np.concatenate([slope, sine_slope]), cal,
+            np.concatenate([ramp, np.zeros(length, dtype=int)]))
+
+
 def rms_error(result):
     """Input-referred rms of everything but the tone, from a tone analysis."""
     return result["amplitude"] / math.sqrt(2) * 10 ** (-result["sndr_db"] / 20)
@@ -228,23 +240,14 @@ def rms_error(result):
 
 # MAIN
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    corner, temperature = os.environ.get("SIGNOFF_CORNER", "?"), os.environ.get("SIGNOFF_TEMP", "?")
-    decks.spiceinit(folder)
-    times = {}
-    started = time.monotonic()
-
-    # BLOCKS AT THE CORNER
+def blocks(folder, header, netlist, times):
+    """Every block simulation at the corner and the model's parameters fitted from them."""
     network = phase2_network(folder, header, netlist, times)
     settled = settling(folder, header, netlist, times)
     tracking = switch(folder, header, netlist, times)
     thresholds = subadc(folder, header, netlist, times)
     noise_uv = noise(folder, header, netlist, times)
     memory_v = memory(folder, header, netlist, times, network["closed"])
-    transistor_gain = residue(folder, header, netlist, times)
-
     parameters = {
         "g_inf": network["g_inf"],
         "loop_gain": network["loop_gain"],
@@ -260,10 +263,6 @@ def main():
         "memory_uv": memory_v * 1e6,
         "seed": SEED,
     }
-
-    print(f"note: corner {corner}, {temperature} C; the noise is taken at this corner's temperature, "
-          "not at the noise row's 85 C")
-    print(f"note: the phi2 network's split core moved {network['split_devices']} amplifier devices a side")
     for key, value in parameters.items():
         if key != "seed":
             say(key, value, 6)
@@ -278,6 +277,24 @@ def main():
     for name in ("hi", "lo"):
         say(f"thr_{name}_rise_mv", thresholds[f"{name}_rise"], 3)
         say(f"thr_{name}_fall_mv", thresholds[f"{name}_fall"], 3)
+    print(f"note: the phi2 network's split core moved {network['split_devices']} amplifier devices a side")
+    return parameters, network["closed"], tracking
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    corner, temperature = os.environ.get("SIGNOFF_CORNER", "?"), os.environ.get("SIGNOFF_TEMP", "?")
+    if not CALIBRATION.is_file():
+        raise decks.SimulationError(f"{CALIBRATION.relative_to(ROOT)} is missing, so there is no calibrated SNDR")
+    decks.spiceinit(folder)
+    times = {}
+    started = time.monotonic()
+    print(f"note: corner {corner} at {temperature} C; the noise is this corner's, not the noise row's at 85 C")
+
+    # BLOCKS AT THE CORNER
+    parameters, gain, tracking = blocks(folder, header, netlist, times)
+    transistor_gain = residue(folder, header, netlist, times)
 
     # MODEL GAIN
     program = compile_model(folder, calibration=False)
@@ -286,26 +303,25 @@ def main():
     say("transistor_gain", transistor_gain)
     say("gain_diff", abs(model_gain - transistor_gain))
 
-    # SINE, UNCALIBRATED
+    # TONE, UNCALIBRATED
     cycles, vin, slope = tone_record(RECORD)
     record = simulate(folder, program, "sine", parameters, vin, slope)
-    level = decisions(record)
-    estimate = level * VR / 2 + residue_volts(record["code"]) / 2
-    uncalibrated = spectrum.tone(estimate, cycles, RECORD)
+    residues = residue_volts(record["code"])
+    uncalibrated = spectrum.tone(decisions(record) * VR / 2 + residues / 2, cycles, RECORD)
     say("tone_mhz", cycles / RECORD * RATE / 1e6)
     say("sndr_uncal_db", uncalibrated["sndr_db"], 2)
 
     # ERROR TERMS
+    # The switch term is the tone's own error through d(v) alone. The memory term is the part of
+    # the next stage's level that differs from the one the ramp taught the tables (the level this
+    # sample's own residue sets).
     delay = tracking["d0"] + tracking["d1"] * vin + tracking["d2"] * vin**2
     switched = spectrum.tone(vin - delay * slope, cycles, RECORD)
-    gain = network["closed"]
-    residues = residue_volts(record["code"])
     own = np.where(residues > VR / 4, 1, np.where(residues < -VR / 4, -1, 0))
-    previous = np.roll(own, 1)
     terms = {
-        "noise": noise_uv * 1e-6,
+        "noise": parameters["noise_uv"] * 1e-6,
         "distortion": rms_error(switched),
-        "memory": abs(memory_v) * float(np.sqrt(np.mean((previous - own)[1:] ** 2))),
+        "memory": abs(parameters["memory_uv"]) * 1e-6 * float(np.sqrt(np.mean(np.diff(own) ** 2))),
         "quantization": 2 * VR / 2**BACK_END_BITS / math.sqrt(12) / gain,
     }
     say("switch_model_hd3_dbc", switched["hd3_dbc"], 2)
@@ -313,34 +329,25 @@ def main():
         say(f"error_{name}_uv", value * 1e6, 2)
 
     # CALIBRATED
-    if not CALIBRATION.is_file():
-        say("model_seconds", time.monotonic() - started, 1)
-        for name, seconds in times.items():
-            say(f"{name}_seconds", seconds, 1)
-        raise decks.SimulationError(f"{CALIBRATION.relative_to(ROOT)} is missing, so there is no calibrated SNDR")
-    calibrated_program = compile_model(folder, calibration=True)
-    ramp_codes = np.arange(-RAMP_SAMPLES // 2, RAMP_SAMPLES // 2) * (65536 // RAMP_SAMPLES)
-    ramp_vin = ramp_codes * RAMP_LSB
-    ramp_slope = np.full(ramp_vin.size, (65536 // RAMP_SAMPLES) * RAMP_LSB * RATE)
-    _, sine_vin, sine_slope = tone_record(SETTLE_SAMPLES + RECORD)
-    vin_all = np.concatenate([ramp_vin, sine_vin])
-    slope_all = np.concatenate([ramp_slope, sine_slope])
-    cal = np.concatenate([np.ones(ramp_vin.size, dtype=int), np.zeros(sine_vin.size, dtype=int)])
-    ramp = np.concatenate([ramp_codes, np.zeros(sine_vin.size, dtype=int)])
-    record = simulate(folder, calibrated_program, "calibrated", parameters, vin_all, slope_all, cal, ramp)
+    program = compile_model(folder, calibration=True)
+    vin, slope, cal, ramp = calibration_run(SETTLE_SAMPLES + RECORD)
+    record = simulate(folder, program, "calibrated", parameters, vin, slope, cal, ramp)
     valid = record["x_valid"][-RECORD:]
     if not np.all(valid == 1):
         raise decks.SimulationError(f"x_valid is low in {np.count_nonzero(valid != 1)} of the last {RECORD} samples")
     calibrated = spectrum.tone(record["x_out"][-RECORD:] * RAMP_LSB, cycles, RECORD)
     total = rms_error(calibrated)
     known = math.sqrt(sum(value**2 for value in terms.values()))
+    print("note: the calibration term is what the calibrated tone's error holds beyond the four above")
     say("error_calibration_uv", math.sqrt(max(total**2 - known**2, 0.0)) * 1e6, 2)
     say("error_total_uv", total * 1e6, 2)
+    say("sfdr_db", calibrated["sfdr_db"], 2)
     say("sndr_db", calibrated["sndr_db"], 2)
 
-    say("model_seconds", time.monotonic() - started, 1)
+    times["icarus"] = time.monotonic() - started - sum(times.values())
     for name, seconds in times.items():
         say(f"{name}_seconds", seconds, 1)
+    say("model_seconds", time.monotonic() - started, 1)
 
 
 if __name__ == "__main__":

@@ -325,3 +325,14 @@ def test_simulate_refuses_a_truncated_record(program, tmp_path, monkeypatch):
     monkeypatch.setattr(bench.subprocess, "run", truncating)
     with pytest.raises(decks.SimulationError, match="recorded"):
         run_model(program, tmp_path, np.zeros(8))
+
+
+def test_calibration_run_clears_then_ramps_over_the_full_scale_then_tones():
+    vin, slope, cal, ramp = bench.calibration_run(1000)
+    ramping = cal == 1
+    assert np.count_nonzero(~ramping[: bench.CLEAR_SAMPLES]) == bench.CLEAR_SAMPLES > 258
+    assert ramp[ramping][0] == -32768 and ramp[ramping][-1] == 32767
+    assert np.all(np.diff(ramp[ramping]) == 1)
+    assert vin[ramping] == pytest.approx(ramp[ramping] / 65536, abs=0)
+    assert slope[ramping] == pytest.approx(80e6 / 65536, rel=1e-12)
+    assert np.count_nonzero(cal[-1000:]) == 0 and np.max(np.abs(vin[-1000:])) == pytest.approx(0.4456, abs=1e-3)
