@@ -297,6 +297,7 @@ def main():
     transistor_gain = residue(folder, header, netlist, times)
 
     # MODEL GAIN
+    modelled = time.monotonic()
     program = compile_model(folder, calibration=False)
     model_gain = staircase_gain(folder, program, parameters)
     say("model_gain", model_gain)
@@ -344,7 +345,7 @@ def main():
     say("sfdr_db", calibrated["sfdr_db"], 2)
     say("sndr_db", calibrated["sndr_db"], 2)
 
-    times["icarus"] = time.monotonic() - started - sum(times.values())
+    times["icarus"] = time.monotonic() - modelled
     for name, seconds in times.items():
         say(f"{name}_seconds", seconds, 1)
     say("model_seconds", time.monotonic() - started, 1)

@@ -203,3 +203,18 @@ Second pass (bootstrapped switches, faster loop):
   -0.2) left the codes of the last 7.5 mV to the extended outer segment, and the worst error was
   0.63 LSB at -0.5 V against 0.5. Fix: the ramp covers the full scale, and its ends still fall
   inside the outer bins (44% and 70% filled), which the bench checks.
+
+## Model bench
+- **First conversion not sampled.** The settling deck's first conversion sampled 0.4 mV of a
+  20 mV input, because a booster that starts on at the operating point has no boost until its
+  enable rises. Fix: conversion 0 only starts the boosters, as in the stage benches.
+- **Static transfer against the reference sources.** Fitted against the swept references, the
+  cubic left 2.4 mV rms at the output and read -0.060 /V^2 at tt. The vrefp switch is a PMOS alone,
+  and near the sweep's low end (0.575 V) it lags the plates by several ns. Fix: the fit takes the
+  plates' own difference and leaves out 3 ns after each corner of the sweep: 0.32 mV rms left,
+  -0.027 /V^2.
+- **Switch delay fitted over the tracking window.** Fitted from 3.5 to 6.0 ns of every period, d(v)
+  left 0.42 mV rms at tt, because each jump of the plates at the start of phi1 leaves a tail of
+  about 3 ns, a linear memory of the previous sample. Fix: the fit takes the 24 sampling instants,
+  where that memory is a gain and phase of the tone, orthogonal to the d(v) terms over a coherent
+  record.
