@@ -55,3 +55,25 @@ logic: deps
 
 model: deps layout
 	signoff sim $(CONFIG) model --corner tt --samples 0 -j 1 --out build/sim-model
+
+# DATASHEET
+DATASHEET_RUNS := build/datasheet
+SWEEP_PARAMETERS := $(DATASHEET_RUNS)/model/spec/model/tt/parameters.toml
+
+.PHONY: datasheet sweep
+
+datasheet: deps layout
+	rm -rf $(DATASHEET_RUNS)
+	signoff sim benches/datasheet.toml model --corner tt --samples 0 -j 1 --out $(DATASHEET_RUNS)/model
+	mkdir -p $(DATASHEET_RUNS)/calib
+	$(PYTHON) tb/bench.py calib --out $(DATASHEET_RUNS)/calib > $(DATASHEET_RUNS)/calib/bench.log
+	cat $(DATASHEET_RUNS)/calib/bench.log
+	signoff sim benches/datasheet.toml power_split --corner tt --samples 0 -j 1 --out $(DATASHEET_RUNS)/power
+	$(PYTHON) datasheet/plots.py --runs $(DATASHEET_RUNS) --sweep doc/sweep_sndr.csv --out doc
+
+# The sweep takes the tt parameters of the datasheet's model run and makes that run only if it is missing
+sweep: deps $(SWEEP_PARAMETERS)
+	$(PYTHON) datasheet/sweep.py $(SWEEP_PARAMETERS) --out doc/sweep_sndr.csv --work build/sweep
+
+$(SWEEP_PARAMETERS): | layout
+	signoff sim benches/datasheet.toml model --corner tt --samples 0 -j 1 --out $(DATASHEET_RUNS)/model

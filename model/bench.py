@@ -5,6 +5,7 @@ import os
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -27,6 +28,8 @@ SETTLE_SAMPLES = 20000              # sine samples before the record, for the fi
 STAIRCASE = (-0.45, -0.22, -0.08, 0.08, 0.22, 0.45)   # the residue deck's levels
 STAIRCASE_REPEATS = 64
 SEED = 1
+PARAMETERS = ("g_inf", "loop_gain", "tau_ns", "cubic", "offset_mv", "delay_ps", "delay_lin_ps", "delay_quad_ps",
+              "noise_uv", "thr_hi_mv", "thr_lo_mv", "memory_uv", "seed")
 KIT_SRAM = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_sram" / "verilog"
 CALIBRATION = ROOT / "rtl" / "krevan_calib.sv"
 
@@ -214,23 +217,50 @@ def staircase_gain(folder, program, parameters):
     return gain
 
 
-def tone_record(length):
-    cycles = coherent_cycles(RECORD, TONE)
+def tone_record(length, frequency=TONE, amplitude=AMPLITUDE):
+    cycles = coherent_cycles(RECORD, frequency)
     n = np.arange(length)
     angle = 2 * np.pi * cycles * n / RECORD
-    return cycles, AMPLITUDE * np.sin(angle), AMPLITUDE * 2 * np.pi * cycles / RECORD * RATE * np.cos(angle)
+    return cycles, amplitude * np.sin(angle), amplitude * 2 * np.pi * cycles / RECORD * RATE * np.cos(angle)
 
 
-def calibration_run(length):
+def calibration_run(length, frequency=TONE, amplitude=AMPLITUDE):
     """Clear, one ramp_x step a clock over the full scale, then the tone: vin, slope, cal_ramp, ramp_x."""
     ramp = np.arange(-32768, 32768)
     ramp = np.concatenate([np.full(CLEAR_SAMPLES, ramp[0]), ramp])
     slope = np.where(np.arange(ramp.size) < CLEAR_SAMPLES, 0.0, RAMP_LSB * RATE)
-    _, sine, sine_slope = tone_record(length)
+    _, sine, sine_slope = tone_record(length, frequency, amplitude)
     cal = np.concatenate([np.zeros(CLEAR_SAMPLES, dtype=int), np.ones(ramp.size - CLEAR_SAMPLES, dtype=int),
                           np.zeros(length, dtype=int)])
     return (np.concatenate([ramp * RAMP_LSB, sine]), np.concatenate([slope, sine_slope]), cal,
             np.concatenate([ramp, np.zeros(length, dtype=int)]))
+
+
+# PARAMETER FILE
+
+def write_parameters(path, parameters, corner):
+    """The fitted parameters as a TOML file that the calibration benches and the sweeps read back."""
+    lines = [f"# model bench fit at corner {corner}"]
+    for name in PARAMETERS:
+        value = parameters[name]
+        lines.append(f"{name} = {value}" if isinstance(value, int) else f"{name} = {float(value)!r}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_parameters(path):
+    """Parameters written by write_parameters; refuses a missing, extra or non-numeric one."""
+    with open(path, "rb") as file:
+        values = tomllib.load(file)
+    missing = [name for name in PARAMETERS if name not in values]
+    extra = [name for name in values if name not in PARAMETERS]
+    if missing or extra:
+        raise ValueError(f"{path}: missing {missing or 'none'}, unknown {extra or 'none'}")
+    for name, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"{path}: {name} = {value!r} is not a finite number")
+    if not isinstance(values["seed"], int):
+        raise ValueError(f"{path}: seed is not an integer")
+    return {name: values[name] for name in PARAMETERS}
 
 
 def rms_error(result):
@@ -294,6 +324,7 @@ def main():
 
     # BLOCKS AT THE CORNER
     parameters, gain, tracking = blocks(folder, header, netlist, times)
+    write_parameters(folder / "parameters.toml", parameters, corner)
     transistor_gain = residue(folder, header, netlist, times)
 
     # MODEL GAIN

@@ -1,6 +1,7 @@
 import math
 import shutil
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -336,3 +337,54 @@ def test_calibration_run_clears_then_ramps_over_the_full_scale_then_tones():
     assert vin[ramping] == pytest.approx(ramp[ramping] / 65536, abs=0)
     assert slope[ramping] == pytest.approx(80e6 / 65536, rel=1e-12)
     assert np.count_nonzero(cal[-1000:]) == 0 and np.max(np.abs(vin[-1000:])) == pytest.approx(0.4456, abs=1e-3)
+
+
+# PARAMETER FILE
+
+def test_parameters_file_round_trip(tmp_path):
+    fitted = PARAMETERS | {"g_inf": np.float64(2.324544123456789), "cubic": -0.027011, "memory_uv": 6.635299}
+    bench.write_parameters(tmp_path / "parameters.toml", fitted, "tt")
+    read = bench.read_parameters(tmp_path / "parameters.toml")
+    assert list(read) == list(bench.PARAMETERS)
+    assert read["g_inf"] == 2.324544123456789 and read["cubic"] == -0.027011 and read["seed"] == 1
+    assert isinstance(read["seed"], int)
+
+
+def test_parameters_file_reads_the_typical_case():
+    read = bench.read_parameters(Path(__file__).parent / "cases" / "stage_typical.toml")
+    assert read["noise_uv"] == 235 and read["thr_lo_mv"] == -120
+
+
+@pytest.mark.parametrize("damage", ["missing", "unknown", "text", "nan", "garbled"])
+def test_parameters_file_refuses_a_damaged_one(tmp_path, damage):
+    path = tmp_path / "parameters.toml"
+    bench.write_parameters(path, PARAMETERS, "tt")
+    text = path.read_text()
+    text = {"missing": text.replace("tau_ns = 0.5\n", ""),
+            "unknown": text + "gain = 2.0\n",
+            "text": text.replace("tau_ns = 0.5", 'tau_ns = "0.5"'),
+            "nan": text.replace("tau_ns = 0.5", "tau_ns = nan"),
+            "garbled": text.replace("tau_ns = 0.5", "tau_ns = 0.5 ns")}[damage]
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        bench.read_parameters(path)
+
+
+# TONE OF ANOTHER FREQUENCY AND LEVEL
+
+def test_tone_record_of_a_chosen_frequency_and_amplitude():
+    cycles, sine, slope = bench.tone_record(8192, 10e6, 0.05)
+    assert cycles == 1021
+    assert np.max(np.abs(sine)) == pytest.approx(0.05, rel=1e-4)
+    # the slope is the sine's own derivative, sign included; a centred difference of a sampled sine
+    # reads its derivative times sin(wT)/(wT)
+    step, omega = 1 / 80e6, 2 * np.pi * cycles / 8192 * 80e6
+    centred = (sine[2:] - sine[:-2]) / (2 * step) * (omega * step) / np.sin(omega * step)
+    assert slope[1:-1] == pytest.approx(centred, abs=1e-6 * 0.05 * omega)
+    assert slope[0] == pytest.approx(0.05 * 2 * np.pi * cycles / 8192 * 80e6, rel=1e-12)
+
+
+def test_calibration_run_takes_the_tone_it_is_given():
+    vin, _, cal, _ = bench.calibration_run(8192, 1e6, 0.005)
+    assert np.count_nonzero(cal[-8192:]) == 0
+    assert np.max(np.abs(vin[-8192:])) == pytest.approx(0.005, rel=1e-3)
