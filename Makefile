@@ -9,7 +9,7 @@ CROSSED := sf,fs,ff_hot_low,ss_bcs,ff_wcs
 
 # MAIN JOB
 sim: deps layout
-	signoff sim $(CONFIG) residue power subadc --corner tt --samples 0 -j $(CORES)
+	signoff sim $(CONFIG) residue power subadc model --corner tt --samples 0 -j $(CORES)
 
 # TESTS
 test: deps pytest signoff pending

@@ -1,0 +1,124 @@
+# Krevan datasheet
+
+Krevan is a 1.5-bit, 80 MS/s front-end pipeline stage for the receive channels of a wearable
+ultrasound patch chip, in IHP SG13G2 at 1.2 V. It samples a 1 Vpp differential input, resolves
+one and a half bits with two StrongARM comparators, and amplifies the residue by about 1.85 with a
+pseudo-differential class-AB inverter MDAC whose gates take their bias through switches. A
+foreground calibration in SystemVerilog maps the coarse decision and a 14-bit back-end code back to
+the input, so that gain error, offset and the amplifier's cubic term are removed. The topology
+follows "A Low-Power Class-AB Residue Amplifier for a 12bit 500MS/sec Pipeline ADC with Digital
+Calibration" (TU Delft, 2012), chapters 3 and 4.
+
+We quote offsets and threshold errors before calibration and SNDR after it. Each figure names its
+source: the model (the real-number model with parameters from block simulations at the corner),
+the schematic, or the extracted MDAC core (capacitance only). Noise is an estimate from kT/C plus
+.noise, since ngspice has no periodic noise analysis.
+
+## Ports
+| port | direction | meaning |
+|---|---|---|
+| `vinp`, `vinn` | in | differential input, 1 Vpp full scale about vcm |
+| `voutp`, `voutn` | out | residue, to the next stage's sampling capacitors (a copy of Cs a side) |
+| `dhi`, `dlo` | out | coarse decision, thermometer: D = dhi + dlo - 1 |
+| `vrefp`, `vrefn` | in | references, vcm + 125 mV and vcm - 125 mV |
+| `vcm` | in | common mode, vdd/2 |
+| `ibias` | in | 10 uA bias current from the supply into the stage |
+| `phi1`, `phi1e`, `phi2` | in | clocks, 1.2 V logic |
+| `vdd`, `vss` | supply | 1.14 to 1.26 V |
+
+The calibration logic (`krevan_calib`) takes `dhi`, `dlo` and the back-end code and returns the
+calibrated input `x_out` four clocks later. Its ports, sequence and storage are described in the
+calibration notes (doc/calibration.md).
+
+## Timing
+The period is 12.5 ns. Edges are given at their 50% points from the start of a conversion.
+
+| event | time |
+|---|---|
+| phi1 high (input tracks, gates biased, output reset) | 0.25 to 6.25 ns |
+| phi1e falls: sampling instant | 6.00 ns |
+| comparators decide | 6.03 to 6.10 ns (30 ps at ff_cold, 100 ps at ss_cold and ss_hot) |
+| sub-DAC level valid | by 7.00 ns |
+| phi2 high (amplification, output drives the next stage) | 7.00 to 12.00 ns |
+| residue valid | 11.95 ns |
+
+The next stage must have sampled the residue by 11.95 ns. The falling phi2 edge turns the
+reference switches off, after which the gates lose Cs and the output moves. The next stage holds
+its previous sub-DAC level on its sampling capacitors until our phi2, so each residue carries a
+small share of that level (`memory` bench, `load_memory` row).
+
+## Results
+RESULTS_TABLE
+
+## Power
+At tt (1.2 V, 27 C) with a -1 dBFS input near 39 MHz, from `signoff sim benches/datasheet.toml
+power_split --corner tt` (make datasheet at commit 33f4aea), schematic blocks with the extracted
+core. The power row's total includes the bench's 10 uA bias current and the next-stage load's
+switch boosters, which share the supply.
+
+| block | power (uW) |
+|---|---|
+| MDAC core (both inverters) | 833.2 |
+| switch boosters | 91.3 |
+| clock generator | 47.5 |
+| sub-DAC | 35.2 |
+| bias replica | 19.6 |
+| comparators (both) | 12.2 |
+| bench bias current and next-stage load boosters | 33.2 |
+| total | 1072.2 |
+
+The power bench's own clock-generator figure (55 uW, a sum of the PMOS currents) differs from the
+47.5 uW read here on the clock generator's supply branch, because the two methods count the
+current into the clocked loads differently.
+
+## Noise
+NOISE_TABLE
+
+## Calibration
+The calibration learns one 64-breakpoint inverse table per sub-range from a slow full-scale ramp
+and corrects each sample with one multiply. With a cubic error ten times the transistors' injected
+into the model and its noise off, the worst calibrated error over 16384 static levels is 0.280 LSB
+at 12 bits of 1 Vpp (114 LSB before calibration), at -120 mV where the sub-range's outer bin is
+thin (`python3 tb/bench.py calib`, make datasheet at commit 33f4aea).
+
+![calibration error](calibration_error.png)
+
+The model in the loop gives a calibrated SNDR of 63.32 dB and an SFDR of 90.62 dB at tt, -1 dBFS
+and 38.955 MHz over 8192 samples, against 35.79 dB uncalibrated (model bench at tt, make datasheet
+at commit 33f4aea).
+
+![residue transfer](residue_transfer.png)
+
+![calibrated spectrum](calibrated_spectrum.png)
+
+## SNDR against frequency and level
+`make sweep` (commit 2e24860, tt parameters from the model bench) ran the model with the
+calibration in the loop at eight frequencies at -1 dBFS and six levels near 39 MHz. Every point
+ran. SNDR is flat with frequency, because the sampled noise (213.9 uV at 27 C) dominates, and
+every point at -1 dBFS and above meets 56 dB. Below -3 dBFS the SNDR falls with the level, as
+noise-limited SNDR does, and the points under 56 dB are recorded as such in doc/sweep_sndr.csv.
+
+| sweep | frequency (MHz) | level (dBFS) | SNDR (dB) | SFDR (dB) |
+|---|---|---|---|---|
+| frequency | 1.006 | -1 | 63.33 | 90.76 |
+| frequency | 9.971 | -1 | 63.31 | 90.59 |
+| frequency | 21.982 | -1 | 63.33 | 90.66 |
+| frequency | 38.955 | -1 | 63.32 | 90.62 |
+| level | 38.955 | -40 | 24.35 | 51.43 |
+| level | 38.955 | -20 | 44.34 | 71.81 |
+| level | 38.955 | -10 | 54.30 | 79.20 |
+| level | 38.955 | -3 | 61.32 | 88.21 |
+| level | 38.955 | 0 | 64.37 | 91.33 |
+
+![SNDR against frequency and level](sndr_frequency.png)
+
+## Area
+AREA_TABLE
+
+![MDAC core layout](mdac_core_layout.png)
+
+## Known limits
+The open points stand in `signoff/pending`. Those that bear on use are the comparators' 30 to
+100 ps decision after the sampling instant (the plan asked 50 ps, and the threshold rows are met
+with it), the comparator's 837 ps decision at ss_cold with 5 mV of overdrive, and the residue
+gain's small margin (1.802) at the crossed corner of fast transistors, 1.14 V and 85 C.
