@@ -1,0 +1,67 @@
+#!/usr/bin/env bash
+# Runs the calibration logic through the stock OpenROAD flow and prints its slack and routing
+# violations. Extra arguments go to the flow's make as VARIABLE=VALUE.
+set -euo pipefail
+cd "$(dirname "$0")/.."
+root=$PWD
+out=$root/build/flow
+cores=${NUM_CORES:-$(nproc)}
+results=$out/results/ihp-sg13g2/krevan_calib/base
+logs=$out/logs/ihp-sg13g2/krevan_calib/base
+
+# Yosys's abc hangs where TMPDIR is long.
+export TMPDIR=/tmp
+
+fail() {
+  echo "flow: $*" >&2
+  exit 1
+}
+
+orfs() {
+  make -C "$out" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" NUM_CORES="$cores" "$@"
+}
+
+number() {
+  [[ $1 =~ ^-?[0-9]+(\.[0-9]+)?$ ]] || fail "$2: no number in '$1'"
+}
+
+# FLOW
+rm -rf "$out"
+mkdir -p "$out"
+if ! orfs "$@" > "$out/flow.log" 2>&1; then
+  tail -n 30 "$out/flow.log" >&2
+  fail "the flow stopped; see build/flow/flow.log"
+fi
+for file in 6_final.odb 6_final.spef 6_final.gds; do
+  [[ -s $results/$file ]] || fail "missing $file"
+done
+
+# TIMING, ONE CORNER AT A TIME
+declare -A setup hold
+for corner in slow fast; do
+  variable=${corner^^}_LIB_FILES
+  libs=$(orfs -s "$@" "print-$variable" | sed -n "s/^$variable: //p")
+  [[ -n $libs ]] || fail "no Liberty for the $corner corner"
+  log=$out/sta_$corner.log
+  CORNER=$corner CORNER_LIBS=$libs RESULTS=$results KREVAN_SDC=$root/flow/krevan_calib.sdc \
+    openroad -exit -no_init -threads "$cores" flow/report.tcl > "$log" 2>&1 \
+    || fail "timing at the $corner corner crashed; see $log"
+  setup[$corner]=$(sed -n 's/^setup_slack_ns = //p' "$log")
+  hold[$corner]=$(sed -n 's/^hold_slack_ns = //p' "$log")
+  number "${setup[$corner]}" "setup slack at $corner"
+  number "${hold[$corner]}" "hold slack at $corner"
+  echo "setup_slack_${corner}_ns = ${setup[$corner]}"
+  echo "hold_slack_${corner}_ns = ${hold[$corner]}"
+done
+
+# ROUTING
+violations=$(sed -n 's/.*DRT-0199\] *Number of violations = \([0-9]*\)\..*/\1/p' "$logs/5_2_route.log" | tail -n 1)
+number "$violations" "route violations"
+
+# FIGURES
+worst() {
+  printf '%s\n' "$@" | sort -g | head -n 1
+}
+echo "setup_slack_ns = $(worst "${setup[@]}")"
+echo "hold_slack_ns = $(worst "${hold[@]}")"
+echo "route_violations = $violations"
