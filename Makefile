@@ -43,3 +43,9 @@ crossed: deps layout
 # GENERATED FILES
 tables:
 	$(PYTHON) sizing/sweep.py
+
+# LOGIC FLOW
+.PHONY: flow
+
+flow:
+	flow/run.sh

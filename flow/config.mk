@@ -34,15 +34,22 @@ export MAKE_TRACKS = $(FLOW_DIR)/tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 export PDN_TCL = $(FLOW_DIR)/pdn.tcl
 
+# PINS
+# Ports stay off the edge above the SRAM, which no route may cross below Metal5.
+export PLACE_PINS_ARGS = -exclude top:*
+
 # PLACEMENT
-export PLACE_DENSITY = 0.60
+# A free site each side of every cell cut the router's pin access from a minute to seconds.
+export PLACE_DENSITY = 0.70
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # CLOCK TREE
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
-export HOLD_SLACK_MARGIN = 0.1
+export HOLD_SLACK_MARGIN = 0.15
 export SETUP_SLACK_MARGIN = 0.1
 
 # ROUTING
