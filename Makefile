@@ -44,6 +44,12 @@ crossed: deps layout
 tables:
 	$(PYTHON) sizing/sweep.py
 
+# CALIBRATION LOGIC
+.PHONY: logic
+
+logic: deps
+	$(PYTHON) tb/bench.py logic
+
 # LOGIC FLOW
 .PHONY: flow
 
