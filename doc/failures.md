@@ -203,3 +203,17 @@ Second pass (bootstrapped switches, faster loop):
   -0.2) left the codes of the last 7.5 mV to the extended outer segment, and the worst error was
   0.63 LSB at -0.5 V against 0.5. Fix: the ramp covers the full scale, and its ends still fall
   inside the outer bins (44% and 70% filled), which the bench checks.
+
+## Logic flow
+- **SRAM stripe without vias.** The first Metal5 stripes of the SRAM grid put a VDD stripe over
+  the 6.6 um gap between the VDD! and VDDARRAY! pin segments, and pdngen placed no via there
+  (PDN-0110). Fix: the stripes start 11 um up, so that every VDD stripe lies over one segment.
+- **Detailed placement failed.** A core 238 um tall, sized on a trial top of 3,000 cells, was 90%
+  filled by the calibration logic and the SRAM, and detailed placement failed during global routing
+  (DPL-0036). Fix: a core 347.76 um tall, 50% of its rows under cells.
+- **Flow over its time.** The first closed run took 16 min 40 s on four threads, 11 min 10 s of it
+  in detailed routing: pin access took about a minute at each of its three calls, the first pass
+  left 1,960 violations, most on Metal2, and a second route after antenna repair took 3.5 min.
+  Fix: a free site beside every cell and the global router's capacity cut on Metal2 and Metal3,
+  after which the flow took 9 min. With the three-clock fill of the later RTL it took 11 min
+  (doc/flow.md's run), against the plan's 10.
