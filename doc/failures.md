@@ -213,7 +213,7 @@ Second pass (bootstrapped switches, faster loop):
   (DPL-0036). Fix: a core 347.76 um tall, 50% of its rows under cells.
 - **Flow over its time.** The first closed run took 16 min 40 s on four threads, 11 min 10 s of it
   in detailed routing: pin access took about a minute at each of its three calls, the first pass
-  left 1,960 violations, most on Metal2, and a second route after antenna repair took 3.5 min.
+  left 1,960 violations, most on Metal2, and a second route after antenna repair took about 2.5 min.
   Fix: a free site beside every cell and the global router's capacity cut on Metal2 and Metal3,
   after which the flow took 9 min. With the three-clock fill of the later RTL it took 11 min
-  (doc/flow.md's run), against the plan's 10.
+  (the run under Results in "Calibration logic through the OpenROAD flow"), against the plan's 10.
