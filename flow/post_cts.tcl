@@ -1,4 +1,4 @@
-# Timing repair after the tree, with the constraints read again against the built clock
+# The stock repair after the tree, with the SDC read again once the tree is built
 set ::clock_tree_built 1
 source $::env(KREVAN_SDC)
 set_propagated_clock [all_clocks]

@@ -1,6 +1,4 @@
 #!/usr/bin/env bash
-# Runs the calibration logic through the stock OpenROAD flow and prints its slack and routing
-# violations. Extra arguments go to the flow's make as VARIABLE=VALUE.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 root=$PWD

@@ -91,8 +91,9 @@ limit is broken at either corner.
 
 The same run took 10 min 59 s of wall time and 27.1 min of CPU time (user and system) on four
 threads, with 1.36 GB of peak memory. Detailed routing took 5 min 44 s of it and synthesis 52 s.
-The machine was shared with other work: two first routing passes on one database, with nearly
-the same routes, took 52 s and 88 s.
+The bench `flow` at commit ef69b58 (`signoff sim` at tt, four threads) printed the same figures
+in 6 min 59 s of wall time and 17.1 min of CPU time, with 3 min 33 s of detailed routing. The
+machine was shared with other work, which accounts for the spread.
 
 ## Limits of the check
 - One extraction with the platform's OpenRCX rules serves both corners; the 5% net derate stands
