@@ -19,8 +19,8 @@ at a time and prints the figures that the rows `flow_setup_slack`, `flow_hold_sl
 - Sign-off timing: a separate openroad session for each corner reads `6_final.odb`, the
   extracted `6_final.spef`, that corner's Liberty (cells and SRAM) and `flow/krevan_calib.sdc`.
   The worst setup and hold slack over the two sessions and the detailed router's last violation
-  count are printed. A failed step, a missing result or a line that does not parse stops the
-  script with a non-zero exit.
+  count are printed. A failed step, a missing result, a cell without Liberty at a corner or a
+  line that does not parse stops the script with a non-zero exit.
 
 | corner | cells | SRAM |
 |---|---|---|
