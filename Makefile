@@ -77,3 +77,8 @@ sweep: deps $(SWEEP_PARAMETERS)
 
 $(SWEEP_PARAMETERS): | layout
 	signoff sim benches/datasheet.toml model --corner tt --samples 0 -j 1 --out $(DATASHEET_RUNS)/model
+# LOGIC FLOW
+.PHONY: flow
+
+flow:
+	flow/run.sh
