@@ -29,7 +29,10 @@ named. The MDAC core is drawn and extracted; every other block is simulated as i
        read 0.05 to 0.4 high.
      - High
      - The model takes G_inf and T from a low-frequency .ac of the extracted phi2 network.
-     - Row ``model_gain_agreement``: not built yet (pending).
+     - ``model`` at every corner, row ``model_gain_agreement``: G_inf and T from a 1 MHz .ac of
+       the extracted phi2 network (G_inf 2.324 to 2.325, T 3.88 to 4.16), tau from a 20 mV step,
+       the cubic from a slow static sweep; the model's gain is within 0.0001 (ss_cold) to 0.0041
+       (ff_cold) of the extracted transistors' residue gain from the same bench.
    * - 3
      - The loops bench can't measure the phase margin it reports (a gate broken with its sibling
        loop closed never crosses 0 dB).
@@ -65,7 +68,12 @@ named. The MDAC core is drawn and extracted; every other block is simulated as i
      - Calibration tables are biased at sub-range edges by a ramp that ends mid-bin.
      - Medium
      - Per-bin centroids, outer segments extended from inner neighbours, thin bins skipped.
-     - Row ``calibration_cubic``: not built yet (pending).
+     - ``calib`` with a full-scale ramp whose ends fill 44% and 70% of the outer bins (the bench
+       fails outside 20 to 80%), row ``calibration_cubic``: 0.280 LSB at 12 bits with a cubic ten
+       times the transistors'. The planted ``breakpoint_at_bin_middle`` (breakpoints at the bin's
+       middle code) is caught at 10.4 LSB. ``logic``, row ``logic_bench``: 0 failures, unwritten
+       words and unknown outputs included. ``model``: a -1 dBFS conversion after the fill at every
+       corner, 62.73 to 63.99 dB.
    * - 8
      - CI would not fit its time.
      - Medium
@@ -75,10 +83,14 @@ named. The MDAC core is drawn and extracted; every other block is simulated as i
      - The model applies switch distortion as a cubic of the sampled value, so the slow
        calibration ramp learns it and the calibrated SNDR reads about 12 dB optimistic.
      - High
-     - Bootstrapped input switch; the model is to apply distortion as a tracking delay times
-       each sample's slope.
-     - ``switch`` as for finding 4; the model part is not built yet (pending
-       ``model_switch_slope``).
+     - Bootstrapped input switch; the model applies distortion as a tracking delay d(v) times
+       each sample's slope, so it vanishes on the ramp.
+     - ``switch`` as for finding 4. ``model`` fits d(v) at the switch deck's sampling instants and
+       feeds the slope of each sample: the distortion term is 0.5 to 3.2 uV rms of the
+       calibrated error at the four corners. The fitted d(v) reads 6 to 18 dB less HD3 than the
+       switch deck's own figure (pending ``model_switch_hd3``). The planted
+       ``input_booster_crossed`` (the n-side input booster on vinp) is caught by
+       ``sndr_calibrated`` (36 to 49 dB).
    * - B
      - The bench reset the next-stage load to vcm, while a real next stage holds its previous
        sub-DAC level, so a slow loop's memory was never seen.
@@ -86,8 +98,10 @@ named. The MDAC core is drawn and extracted; every other block is simulated as i
      - The load is held in phi1 at the next stage's previous sub-DAC level; the project's row
        ``load_memory`` holds the residue change to 50 uV for each 250 mV step.
      - ``memory`` at every corner, on the extracted core, with the stage's start-up drift taken
-       out by the conversions either side: 6.2 uV at tt, 17.9 ss_cold, 41.4 ss_hot, 7.4 ff_cold. The model part is not built yet
-       (pending ``model_load_memory``).
+       out by the conversions either side: 6.2 uV at tt, 17.9 ss_cold, 41.4 ss_hot, 7.4 ff_cold.
+       ``model`` measures the same memory signed and carries it (6.6, 19.1, 44.7 and -8.0 uV a
+       step); near 39 MHz it leaves 10 to 68 uV rms in the calibrated error, within the
+       calibrated SNDR of 62.73 dB or more.
    * - 9
      - The signed worse threshold crossing is bimodal, so its 3-sigma figure overstates the
        spread (91.9 mV at ss_hot).

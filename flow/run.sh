@@ -3,7 +3,8 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 root=$PWD
 out=$root/build/flow
-cores=${NUM_CORES:-$(nproc)}
+# signoff sets OMP_NUM_THREADS=1 for its runs, which nproc obeys; the flow takes every core it may
+cores=${NUM_CORES:-$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)}
 results=$out/results/ihp-sg13g2/krevan_calib/base
 logs=$out/logs/ihp-sg13g2/krevan_calib/base
 

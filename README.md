@@ -11,8 +11,10 @@ Class-AB Residue Amplifier for a 12bit 500MS/sec Pipeline ADC with Digital Calib
 
 Every block is hand-written transistor-level SPICE (sg13_lv MOS and cap_cmim). The MDAC core is
 drawn by script, DRC and LVS clean, and every bench that uses it simulates its extracted netlist
-(capacitance only). The other blocks are simulated as schematics. The real-number model and the
-calibration logic are not built yet.
+(capacitance only). The other blocks are simulated as schematics. A real-number SystemVerilog
+model of the stage takes its parameters from block simulations at each corner, and the foreground
+calibration (SystemVerilog, one SRAM macro) runs behind it in Icarus and through the kit's stock
+OpenROAD flow. The datasheet is `doc/datasheet.md`.
 
 ## Block diagram
 ```
@@ -90,15 +92,18 @@ is listed as a miss.
 ## Commands
 | command | what it does |
 |---|---|
-| `make sim` | the main job: draws the core and runs the whole stage at tt in one `signoff sim` call, printing the residue gain, the supply power and the sub-ADC thresholds |
+| `make sim` | the main job: draws the core and runs the whole stage at tt in one `signoff sim` call, printing the residue gain, the supply power, the sub-ADC thresholds and the model's calibrated SNDR |
 | `make test` | the tests: pytest on the measurement code and the sizing look-up, `signoff run` of `signoff/mdac_core.toml` and `signoff/krevan.toml`, and the pending list (`.ci/run` calls this) |
+| `make model`, `make logic`, `make flow` | the model bench at tt, the calibration's self-checking logic bench, and the calibration logic through the OpenROAD flow |
+| `make datasheet`, `make sweep` | the datasheet's runs at tt and its plots in `doc/`, and the SNDR sweeps against frequency and level (`doc/sweep_sndr.csv`), outside CI |
 | `make crossed` | the crossed corners, outside CI |
 | `make layout`, `make layout_plot` | draws the MDAC core into `build/layout`, and redraws `doc/mdac_core_layout.png` |
 | `make tables` | regenerates the sizing tables in `sizing/tables` from ngspice sweeps |
 
 The project needs `signoff`, the sign-off command installed on the machine, together with ngspice,
-KLayout's Python module in `$PYTHON_EXE`, the IHP SG13G2 kit under `$PDK_ROOT` and Python 3 with
-the packages in `requirements.txt` (both make targets install them first). The last line of a
+Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout's Python
+module in `$PYTHON_EXE`, the IHP SG13G2 kit under `$PDK_ROOT` (its SRAM macro's views among them)
+and Python 3 with the packages in `requirements.txt` (both make targets install them first). The last line of a
 `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is on `signoff/pending`, which lists each unmet figure and each part of the
 specification not built yet. pygmid serves the gm/ID look-up (`sizing/lookup.py`).
@@ -109,7 +114,11 @@ specification not built yet. pygmid serves the gm/ID look-up (`sizing/lookup.py`
 | `spice/` | the blocks, one subcircuit a file |
 | `layout/` | the MDAC core's layout script |
 | `benches/` | ngspice decks, one a bench, their fixtures (`stage_ports.spice`, `nextload.spice`, `switches.spice`), post scripts and the crossed-corner configuration |
-| `krevan/` | measurement code: residue gain fit, coherent tone analysis, threshold crossing and sampled charge |
+| `model/` | the real-number model of the stage, its bench and the block decks that measure its parameters |
+| `rtl/`, `tb/` | the calibration logic and its logic and calib benches |
+| `flow/` | the OpenROAD flow of the calibration logic |
+| `datasheet/` | the datasheet's plot generator and the long sweeps |
+| `krevan/` | measurement code: residue gain fit, coherent tone analysis, threshold crossing, sampled charge, model fits and calibration error |
 | `sizing/` | gm/ID, switch and delay tables with their generator (generated files) |
 | `signoff/` | the sign-off configurations, the locked limits, the pending list and the planted faults |
 | `doc/` | design failures, the design review table, crossed corners, the model's description, the layout picture |

@@ -28,7 +28,7 @@ the schematic, or the extracted MDAC core (capacitance only). Noise is an estima
 
 The calibration logic (`krevan_calib`) takes `dhi`, `dlo` and the back-end code and returns the
 calibrated input `x_out` four clocks later. Its ports, sequence and storage are described in the
-calibration notes (doc/calibration.md).
+calibration notes (doc/calibration.md, sections Ports, Sequence and Storage).
 
 ## Timing
 The period is 12.5 ns. Edges are given at their 50% points from the start of a conversion.
@@ -72,7 +72,26 @@ The power bench's own clock-generator figure (55 uW, a sum of the PMOS currents)
 current into the clocked loads differently.
 
 ## Noise
-NOISE_TABLE
+Input-referred noise at 85 C, an estimate from kT/C plus .noise on the extracted core (`noise`
+bench, CI run of this landing). The phi1 terms are the charge sampled on the gate islands and
+plates, the phi2 terms the output noise during amplification, both referred to the input by the
+noise gain.
+
+| term (uV rms) | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| phi1 input switches | 97.3 | 93.0 | 93.0 | 101.2 |
+| phi1 gate-bias switches | 125.6 | 118.5 | 118.5 | 135.9 |
+| phi1 amplifier noise frozen at the opening | 36.2 | 36.2 | 36.2 | 37.1 |
+| phi1 output reset switches | 52.9 | 50.6 | 50.6 | 54.8 |
+| phi2 amplifier | 115.0 | 111.5 | 111.5 | 119.4 |
+| phi2 reference switches | 58.3 | 61.6 | 61.6 | 56.8 |
+| phi2 next-stage load switches | 93.2 | 90.5 | 90.5 | 95.8 |
+| phi2 off switches and the rest | 15.4 | 15.0 | 15.0 | 16.0 |
+| total | 234.3 | 226.3 | 226.3 | 245.0 |
+
+ss_cold and ss_hot differ only in temperature, which the noise row fixes at 85 C, so their noise
+is the same. The model takes the noise at its own corner's temperature (213.9 uV at tt), and at
+-1 dBFS the noise sets the calibrated SNDR: 20 log(0.315 V / 234 uV) is 62.6 dB.
 
 ## Calibration
 The calibration learns one 64-breakpoint inverse table per sub-range from a slow full-scale ramp
@@ -113,7 +132,17 @@ noise-limited SNDR does, and the points under 56 dB are recorded as such in doc/
 ![SNDR against frequency and level](sndr_frequency.png)
 
 ## Area
-AREA_TABLE
+| part | area | source |
+|---|---|---|
+| MDAC core (drawn: inverters, split array with dummies, switch devices) | 9467 um2, about 142 x 67 um | `signoff run signoff/mdac_core.toml`, row `area_mdac_core` |
+| calibration logic, die | 351,617 um2 (880.32 x 399.42 um) | `flow/run.sh` at commit 3df38f1 |
+| of which the SRAM macro | 93,180 um2 | same run |
+| of which 7,727 standard cells | 97,954 um2, 50% of the rows | same run |
+
+The other analog blocks (boosters, comparators, sub-DAC, bias, clocks) are not drawn yet. The
+calibration logic's die is set by the SRAM's 784 um width; its timing closes at 80 MHz over the
+slow and fast corners with a 5% derate (0.994 ns of setup slack, 0.090 ns of hold slack, no
+routing violation in that run), as the flow notes (doc/flow.md) describe.
 
 ![MDAC core layout](mdac_core_layout.png)
 
