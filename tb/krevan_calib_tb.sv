@@ -8,9 +8,16 @@ module krevan_calib_tb;
   localparam real FULL_SCALE = 0.5;
   localparam int HISTORY = 64;
   localparam int FINISH_LIMIT = 100000;    // clocks from the ramp's end to x_valid
+  localparam int LEAST_COUNT = 32;         // samples below which a bin must be skipped
 
   // Sample tags
-  localparam int IDLE = 0, RAMP = 1, SWEEP = 2, SINE = 3, SETTLE = 4;
+  localparam int IDLE = 0, RAMP = 1, SWEEP = 2, SINE = 3, SETTLE = 4, CODES = 5;
+
+  // Thin-bin ramp: a fast stretch leaves bins 29 to 34 of D = 0 with 2 or 3 samples each
+  localparam real FAST_START = -0.030, FAST_STOP = 0.028;
+  localparam int FAST_STEP = 64;           // ramp_x steps a clock in the stretch
+  localparam int CODE_FIRST = 27 * 256, CODE_LAST = 37 * 256 - 1;   // D = 0 codes read back
+  localparam real THIN_LIMIT = 0.1e-3;     // against the first tables, V
 
   // CLOCK, MODEL AND DEVICE
   logic clk = 1'b0;
@@ -22,15 +29,16 @@ module krevan_calib_tb;
 
   krevan_stage stage (.clk, .vin, .slope, .dhi, .dlo, .code);
 
-  logic rst_n = 1'b0, cal_ramp = 1'b0, garble = 1'b0;
+  logic rst_n = 1'b0, cal_ramp = 1'b0, garble = 1'b0, forced = 1'b0;
+  logic [15:0] forced_word = '0;         // {dhi, dlo, code}
   logic signed [15:0] ramp_x = '0;
   logic signed [15:0] x_out;
   logic x_valid;
 
-  // Garbling drives unknown data inputs during a reset
-  wire dut_dhi = garble ? 1'bx : dhi;
-  wire dut_dlo = garble ? 1'bx : dlo;
-  wire [13:0] dut_code = garble ? 14'bx : code;
+  // Garbling drives unknown data inputs during a reset, forcing drives chosen codes
+  wire dut_dhi = garble ? 1'bx : forced ? forced_word[15] : dhi;
+  wire dut_dlo = garble ? 1'bx : forced ? forced_word[14] : dlo;
+  wire [13:0] dut_code = garble ? 14'bx : forced ? forced_word[13:0] : code;
   wire signed [15:0] dut_ramp_x = garble ? 16'bx : ramp_x;
 
   krevan_calib dut (
@@ -70,11 +78,13 @@ module krevan_calib_tb;
   int tag [HISTORY];
   logic ramp_flag [HISTORY];
   logic [15:0] coarse_code [HISTORY];    // {dhi, dlo, code}
+  logic [15:0] chosen_code [HISTORY];    // forced {dhi, dlo, code} of a CODES sample
 
   // per tag: worst error, sum of squares, valid and invalid outputs
-  real worst [5], squares [5];
-  int counted [5], invalid [5];
+  real worst [6], squares [6];
+  int counted [6], invalid [6];
   int dump = 0;
+  int code_outputs [$];
 
   // ramp watch
   bit ramp_done = 0, valid_early = 0, valid_dropped = 0, valid_seen = 0;
@@ -114,6 +124,11 @@ module krevan_calib_tb;
       invalid[t]++;
       return;
     end
+    if (t == CODES) begin
+      code_outputs.push_back(x_out);
+      counted[t]++;
+      return;
+    end
     error = x_out * X_LSB - truth[slot(k)];
     if (error < 0)
       error = -error;
@@ -133,7 +148,10 @@ module krevan_calib_tb;
     take_output();
     if (sample > 0) begin
       previous = slot(sample - 1);
-      coarse_code[previous] = {dhi, dlo, code};
+      forced = tag[previous] == CODES;
+      if (forced)
+        forced_word = chosen_code[previous];
+      coarse_code[previous] = forced ? forced_word : {dhi, dlo, code};
       cal_ramp = ramp_flag[previous];
       ramp_x = to_ramp(truth[previous]);
       if (ramp_flag[previous]) begin
@@ -158,30 +176,51 @@ module krevan_calib_tb;
   endtask
 
   // STIMULI
-  // The ramp moves one LSB of ramp_x a clock, so every sample's input is exact
-  task automatic ramp(input real start, input real stop);
-    int first, last;
+  // The ramp moves in whole LSBs of ramp_x, one a clock outside the fast stretch, so every
+  // sample's input is exact
+  task automatic stretched_ramp(input real start, input real stop, input real fast_start, input real fast_stop,
+                                input int fast_step);
+    int first, last, fast_first, fast_last;
     first = $rtoi($floor(start / X_LSB + 0.5));
     last = $rtoi($floor(stop / X_LSB + 0.5));
+    fast_first = $rtoi($floor(fast_start / X_LSB + 0.5));
+    fast_last = $rtoi($floor(fast_stop / X_LSB + 0.5));
     for (int i = 0; i < 3; i++) begin
       ramp_codes[i][0] = 16383;
       ramp_codes[i][1] = 0;
     end
-    for (int level = first; level <= last; level++)
+    for (int level = first; level <= last; level += level >= fast_first && level < fast_last ? fast_step : 1)
       step(level * X_LSB, 0.0, RAMP);
     ramp_done = 1;
     ramp_end_sample = sample - 1;
   endtask
 
-  // The tables must be complete by the time x_valid is first seen
-  task automatic wait_valid(input string name);
+  task automatic ramp(input real start, input real stop);
+    stretched_ramp(start, stop, 0.0, 0.0, 1);
+  endtask
+
+  task automatic finish();
     int clocks;
     clocks = 0;
     while (!valid_seen && clocks < FINISH_LIMIT) begin
       step(0.0, 0.0, SETTLE);
       clocks++;
     end
+  endtask
+
+  // The tables must be complete by the time x_valid is first seen
+  task automatic wait_valid(input string name);
+    finish();
     table_words(name);
+    idle(latency + 2, 0.0);
+  endtask
+
+  // Every code from first to last of one sub-range, driven straight into the device
+  task automatic read_codes(input int sub_range, input int first, input int last);
+    for (int c = first; c <= last; c++) begin
+      chosen_code[slot(sample)] = {sub_range == 2, sub_range >= 1, 14'(c)};
+      step(0.0, 0.0, CODES);
+    end
     idle(latency + 2, 0.0);
   endtask
 
@@ -281,6 +320,81 @@ module krevan_calib_tb;
            $sformatf("%0d unknown, %0d unfinished of 192 words", unknown, foreign));
   endtask
 
+  // THIN BINS
+  int bin_counts [192];
+  int reference_outputs [$];
+
+  // Taken 10 clocks after the ramp, when its last sample is written back and the finishing pass
+  // is still more than 150 clocks from its first write
+  task automatic read_counts();
+    logic [63:0] word;
+    for (int a = 0; a < 192; a++) begin
+      word = dut.memory.i_SRAM_1P_behavioral_bm_bist.memory[a];
+      bin_counts[a] = $isunknown(word) ? -1 : int'(word[12:0]);
+    end
+  endtask
+
+  // A bin under LEAST_COUNT must carry the word of the nearest valid bin below it, or of the
+  // first valid bin where none lies below
+  task automatic thin_bin_check();
+    int thin, stretch_thin, unlike, lonely, first_valid, last_valid, valid_bins, source, compared;
+    real error, worst_error;
+    logic [63:0] word, source_word;
+    thin = 0;
+    stretch_thin = 0;
+    unlike = 0;
+    lonely = 0;
+    for (int r = 0; r < 3; r++) begin
+      valid_bins = 0;
+      first_valid = -1;
+      for (int b = 0; b < 64; b++)
+        if (bin_counts[r * 64 + b] >= LEAST_COUNT) begin
+          valid_bins++;
+          if (first_valid < 0)
+            first_valid = b;
+        end
+      if (valid_bins < 2) begin
+        lonely++;
+        continue;
+      end
+
+      last_valid = -1;
+      for (int b = 0; b < 64; b++) begin
+        if (bin_counts[r * 64 + b] >= LEAST_COUNT) begin
+          last_valid = b;
+          continue;
+        end
+        source = last_valid >= 0 ? last_valid : first_valid;
+        word = dut.memory.i_SRAM_1P_behavioral_bm_bist.memory[r * 64 + b];
+        source_word = dut.memory.i_SRAM_1P_behavioral_bm_bist.memory[r * 64 + source];
+        if (word !== source_word || $isunknown(word))
+          unlike++;
+        if (bin_counts[r * 64 + b] >= 2) begin
+          thin++;
+          if (r == 1 && b >= CODE_FIRST / 256 && b <= CODE_LAST / 256)
+            stretch_thin++;
+        end
+      end
+    end
+
+    compared = code_outputs.size() < reference_outputs.size() ? code_outputs.size() : reference_outputs.size();
+    worst_error = 0.0;
+    for (int i = 0; i < compared; i++) begin
+      error = (code_outputs[i] - reference_outputs[i]) * X_LSB;
+      if (error < 0)
+        error = -error;
+      if (error > worst_error)
+        worst_error = error;
+    end
+
+    report("thin_bins", stretch_thin >= 4 && lonely == 0 && unlike == 0 && invalid[CODES] == 0
+                        && code_outputs.size() == CODE_LAST - CODE_FIRST + 1
+                        && reference_outputs.size() == CODE_LAST - CODE_FIRST + 1 && worst_error < THIN_LIMIT,
+           $sformatf("%0d bins of 2 to %0d samples, %0d of them in D = 0 codes %0d to %0d, %0d unlike their valid neighbour, %0d sub-ranges under 2 valid bins, worst %.3f mV against the first tables over %0d codes, limit %.3f mV",
+                     thin, LEAST_COUNT - 1, stretch_thin, CODE_FIRST, CODE_LAST, unlike, lonely, worst_error * 1e3,
+                     compared, THIN_LIMIT * 1e3));
+  endtask
+
   // SEQUENCES
   string mode, dump_name;
   real ramp_start, ramp_stop;
@@ -329,6 +443,11 @@ module krevan_calib_tb;
                      worst[SINE] * 1e3, $sqrt(squares[SINE] / (counted[SINE] > 0 ? counted[SINE] : 1)) * 1e3,
                      counted[SINE]));
 
+    // The first tables' outputs over the thin-bin stretch, for reference
+    read_codes(1, CODE_FIRST, CODE_LAST);
+    reference_outputs = code_outputs;
+    code_outputs.delete();
+
     // Reset in operation with unknown data inputs, then no ramp
     garble = 1'b1;
     valid_seen = 0;
@@ -361,6 +480,21 @@ module krevan_calib_tb;
     report("second_sweep", counted[SWEEP] == 1024 && worst[SWEEP] < 1.5e-3 && invalid[SWEEP] == 0,
            $sformatf("worst %.3f mV over %0d levels, limit 1.5 mV", worst[SWEEP] * 1e3, counted[SWEEP]));
 
+    // A third calibration whose fast stretch leaves thin bins
+    valid_seen = 0;
+    ramp_done = 0;
+    valid_early = 0;
+    valid_dropped = 0;
+    reset(4);
+    idle(300, -FULL_SCALE);
+    stretched_ramp(-FULL_SCALE, FULL_SCALE - X_LSB, FAST_START, FAST_STOP, FAST_STEP);
+    idle(10, 0.0);
+    read_counts();
+    finish();
+    idle(latency + 2, 0.0);
+    read_codes(1, CODE_FIRST, CODE_LAST);
+    thin_bin_check();
+
     report("unknown_outputs", unknown_events == 0,
            $sformatf("%0d unknown events after the first release, first at %.1f ns", unknown_events, first_unknown));
   endtask
@@ -391,7 +525,7 @@ module krevan_calib_tb;
   endtask
 
   initial begin
-    for (int t = 0; t < 5; t++) begin
+    for (int t = 0; t < 6; t++) begin
       worst[t] = 0.0;
       squares[t] = 0.0;
       counted[t] = 0;
