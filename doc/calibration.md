@@ -136,11 +136,22 @@ check.
 | `sine` | a -1 dBFS sine of 41 cycles in 4096 samples tracks within 1.5 mV, and within 0.4 mV rms |
 | `reset_in_operation` | reset during operation, with unknown data inputs for 300 clocks, drops `x_valid` on the first edge and keeps it low for 2000 clocks without a ramp |
 | `second_tables_at_valid`, `valid_after_second_ramp`, `second_sweep` | a second calibration after that reset starts from cleared words |
+| `thin_bins` | a third calibration leaves bins under `LEAST_COUNT`, and they carry the segment of their valid neighbours |
 | `unknown_outputs` | no X or Z on `x_out` or `x_valid` at any time after the first release of reset |
 
 The tolerances sit well above the stage's noise (235 uV rms) and well below the error of a slope
 of the wrong sign or twice its size. Trial runs of the logic bench with the RTL changed that way
 read 8.9 mV and 4.1 mV on the static sweep.
+
+For `thin_bins` the third ramp crosses -30 to +28 mV at 64 steps of `ramp_x` a clock, so bins 29 to
+34 of D = 0 collect 2 or 3 samples each while their neighbours stay full. The counts are read from
+the accumulators just after the ramp, with a limit of 32 held in the testbench. Every bin under
+that limit must then hold the word of the nearest valid bin below it, or of the first valid bin
+where none lies below. Codes 6912 to 9471 (bins 27 to 36 of D = 0) are also driven straight into
+the logic after the first and the third calibration, and the two outputs must agree within
+0.1 mV for every code. Driving codes keeps the stage's noise out of this figure. With the thin
+bins skipped the outputs agreed within 0.061 mV in the runs below, while a centroid of 2 or 3
+samples carries 140 to 170 uV of noise.
 
 The calib bench (`python3 tb/bench.py calib`) injects a cubic of -0.2 /V^2 (ten times the
 typical -0.02) with the noise off, so that the figure is the table's own error. It calibrates
@@ -153,19 +164,27 @@ build/sim-logic` and the same for calib, on one thread:
 
 | bench | figure | value | limit | wall time |
 |---|---|---|---|---|
-| logic | `failures` | 0 | 0 | 21 s |
+| logic | `failures` | 0 | 0 | 25 s |
 | calib | `cubic_err_lsb` | 0.280 | 0.5 | 16 s |
 | calib | `uncal_err_lsb` | 114.06 | | |
 
 The worst calibrated error lies at -120 mV, in the thin lowest bin of D = 0, whose codes are
 extrapolated from the next two centroids. Full bins stay within 0.2 LSB. In the logic bench the
-static sweep's worst error was 0.94 mV and the sine's 0.79 mV, with 0.235 mV rms.
+static sweep's worst error was 0.94 mV and the sine's 0.79 mV, with 0.235 mV rms. The thin-bin
+check found 6 bins of 2 to 31 samples, all inside the stretch and none unlike its neighbour, and a
+worst difference of 0.046 mV.
+
+`python3 tb/bench.py logic` on a copy of commit 7c99e3e under build/ with `LEAST_COUNT` set to 2 in
+the RTL counted 1 failure (`thin_bins`). The six thin bins held their own words, and the outputs
+differed from the first tables by up to 0.351 mV. Copies with the stage's seed set to 2 and 3 read
+0.061 and 0.046 mV as built, and 0.259 and 0.183 mV with `LEAST_COUNT` at 2.
 
 The planted fault `breakpoint_at_bin_middle` puts each breakpoint at its bin's middle code
 instead of the bin's mean code. Full bins stay within 0.3 LSB, but the bins cut by an edge move
 by up to half a bin. The same `signoff sim` of calib on a copy with the patch applied read 10.4 LSB
-(row `calibration_cubic` missed), and the logic bench counted 3 failures (static sweep 2.4 mV,
-sine 2.7 mV, second sweep 2.2 mV).
+(row `calibration_cubic` missed), and the logic bench counted 4 failures (static sweep 2.4 mV,
+sine 2.7 mV, second sweep 2.2 mV, and 3.3 mV in `thin_bins`, whose stretch cuts bins 28 and 35
+of D = 0). The thin-bin figure is from `python3 tb/bench.py logic` on a copy of commit 7c99e3e.
 
 ## Limits of use
 - The ramp must cover the full scale. A ramp from -0.4925 V left 7.5 mV below it to the
