@@ -164,7 +164,7 @@ build/sim-logic` and the same for calib, on one thread:
 
 | bench | figure | value | limit | wall time |
 |---|---|---|---|---|
-| logic | `failures` | 0 | 0 | 25 s |
+| logic | `failures` | 0 | 0 | 25 to 33 s |
 | calib | `cubic_err_lsb` | 0.280 | 0.5 | 16 s |
 | calib | `uncal_err_lsb` | 114.06 | | |
 
