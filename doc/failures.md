@@ -232,3 +232,7 @@ Second pass (bootstrapped switches, faster loop):
   Fix: a free site beside every cell and the global router's capacity cut on Metal2 and Metal3,
   after which the flow took 9 min. With the three-clock fill of the later RTL it took 11 min
   (the run under Results in "Calibration logic through the OpenROAD flow"), against the plan's 10.
+- **Flow on one thread in CI.** The first CI run with the flow bench ran OpenROAD on one thread:
+  detailed routing alone took over 15 min and the bench ran past 20 min of its 27, after every
+  deck had finished. signoff sets OMP_NUM_THREADS=1 for its runs, and `nproc` obeys it. Fix:
+  `flow/run.sh` counts the cores without that variable.
