@@ -5,7 +5,7 @@ The plan was reviewed three times: once before any circuit (findings 1 to 8), on
 of the model and the bench load (cases A and B), and once after the first transistor-level landing
 (findings 9 to 12). Each line keeps the failing case, its severity, the fix or the reason for none,
 and the test or run that covers it with its result. Figures come from the CI run of 2026-12-20
-(``make test`` in a clean clone of commit f616570, ``signoff run`` of both configurations) unless another run is
+(``make test`` in a clean clone of commit 8675085, ``signoff run`` of both configurations) unless another run is
 named. The MDAC core is drawn and extracted; every other block is simulated as its schematic.
 
 .. list-table::
@@ -72,13 +72,13 @@ named. The MDAC core is drawn and extracted; every other block is simulated as i
        fails outside 20 to 80%), row ``calibration_cubic``: 0.280 LSB at 12 bits with a cubic ten
        times the transistors'. The planted ``breakpoint_at_bin_middle`` (breakpoints at the bin's
        middle code) is caught at 10.4 LSB. ``logic``, row ``logic_bench``: 0 failures, unwritten
-       words and unknown outputs included. ``model``: a -1 dBFS conversion after the fill at every
+       words, unknown outputs and the thin-bin skip included. ``model``: a -1 dBFS conversion after the fill at every
        corner, 62.73 to 63.99 dB.
    * - 8
      - CI would not fit its time.
      - Medium
      - Per-run budgets, faults aimed at short benches.
-     - CI duration: 10 minutes on 8 cores, 73 core-minutes of CPU, for pytest, both ``signoff run`` configurations and their faults (the first landing took 52 minutes).
+     - CI duration: 27 minutes on 8 cores, 118 core-minutes of CPU, for pytest, both ``signoff run`` configurations with the model, logic and flow benches, and their faults (the first landing took 52 minutes). The flow takes 8.5 minutes of it (pending ``flow_time``).
    * - A
      - The model applies switch distortion as a cubic of the sampled value, so the slow
        calibration ramp learns it and the calibrated SNDR reads about 12 dB optimistic.

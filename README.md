@@ -47,14 +47,17 @@ OpenROAD flow. The datasheet is `doc/datasheet.md`.
 
 ## Results
 Every figure below comes from one CI run, `.ci/run` (`make test`) in a clean clone of commit
-f616570 on 2026-12-20, which took 10 minutes on 8 cores (73 core-minutes of CPU).
+8675085 on 2026-12-20, which took 27 minutes on 8 cores (118 core-minutes of CPU). The flow of the calibration logic took 8.5
+minutes of that time.
 `signoff run signoff/mdac_core.toml` ended SIGNOFF PASS and `signoff run signoff/krevan.toml`
 ended SIGNOFF OPEN, with every failing item on `signoff/pending`. The MDAC core is extracted in
-every row that uses it (residue, noise, memory, power, subadc, switch). The loops bench rebuilds
-the phi2 network from the core's schematic parts with the drawn core's extracted wiring, the
-baseline bench from the schematic parts with wire-load estimates, and every other block is
-schematic. Rows with samples give mean - 3 sigma to mean + 3 sigma of 30 fixed-seed mismatch
-samples. Noise is an estimate from kT/C plus .noise at 85 C, not a periodic noise analysis.
+every row that uses it (residue, noise, memory, power, subadc, switch, model). The loops bench
+rebuilds the phi2 network from the core's schematic parts with the drawn core's extracted wiring,
+the baseline bench from the schematic parts with wire-load estimates, and every other block is
+schematic. The model rows come from the real-number model, whose parameters the model bench
+measures at each corner on the same netlists, and the calibration rows from the RTL in Icarus.
+Rows with samples give mean - 3 sigma to mean + 3 sigma of 30 fixed-seed mismatch samples. Noise
+is an estimate from kT/C plus .noise at 85 C, not a periodic noise analysis.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|---|
@@ -68,12 +71,13 @@ samples. Noise is an estimate from kT/C plus .noise at 85 C, not a periodic nois
 | `power` | <= 1.2 | mW | 1.072 |  |  |  | met, extracted core |
 | `bias_servo_margin` | >= 60 | deg | 91.7 | 91.9 | 93.0 | 90.5 | met, schematic |
 | `bias_startup` | <= 1000 | ns | 351.7 | 436.9 | 456.8 | 277.2 | met, schematic |
-| `sndr_calibrated` | >= 56 | dB |  |  |  |  | not built yet (pending) |
-| `model_gain_agreement` | <= 0.02 | V/V |  |  |  |  | not built yet (pending) |
-| `calibration_cubic` | <= 0.5 | LSB |  |  |  |  | not built yet (pending) |
-| `logic_bench`, `flow_setup_slack`, `flow_hold_slack`, `flow_violations` | 0, >= 0, >= 0, 0 | count, ns |  |  |  |  | not built yet (pending) |
+| `sndr_calibrated` | >= 56 | dB | 63.32 | 63.99 | 62.73 | 63.35 | met, model with extracted-core parameters |
+| `model_gain_agreement` | <= 0.02 | V/V | 0.0008 | 0.0001 | 0.0008 | 0.0041 | met, model against extracted core |
+| `calibration_cubic` | <= 0.5 | LSB | 0.280 |  |  |  | met, model and RTL |
+| `logic_bench` | 0 | count | 0 |  |  |  | met, RTL in Icarus |
+| `flow_setup_slack`, `flow_hold_slack`, `flow_violations` | >= 0, >= 0, 0 | ns, ns, count | 0.994, 0.090, 0 |  |  |  | met, routed block (slow and fast corners, 5% derate) |
 | `loop_gain_vs_baseline` | >= 2 (stretch) | dB | 2.54 | 2.42 | 2.29 | 2.77 | met, schematic (stretch) |
-| `sndr_calibrated_stretch` | >= 59 (stretch) | dB |  |  |  |  | not built yet (stretch) |
+| `sndr_calibrated_stretch` | >= 59 (stretch) | dB | 63.32 | 63.99 | 62.73 | 63.35 | met, model (stretch) |
 | `area_mdac_core` | reported (stretch) | um2 | 9467 |  |  |  | drawn (about 142 x 67 um) |
 | `switch_hd3` | <= -62 | dBc | -98.1 | -90.7 | -95.5 | -97.3 | met, extracted core |
 | `load_memory` | <= 50 | uV | 6.2 | 17.9 | 41.4 | 7.4 | met, extracted core |
@@ -85,9 +89,14 @@ crossed`, doc/crossed_corners.md) meet every row, with the residue gain at 1.802
 two hot, low-supply crossings.
 
 Planted faults: `swapped_references` is caught by `residue_gain`, `input_booster_on_vcm` by
-`switch_hd3`, and the layout fault `feedback_unit_wrong_row` by LVS in `signoff/mdac_core.toml`.
-`slow_load_switch` is not caught by `phase_margin` (a resistive load switch adds phase lead) and
-is listed as a miss.
+`switch_hd3`, `input_booster_crossed` (the n-side input booster on vinp) by `sndr_calibrated`,
+the logic fault `breakpoint_at_bin_middle` by `calibration_cubic`, and the layout fault
+`feedback_unit_wrong_row` by LVS in `signoff/mdac_core.toml`. `slow_load_switch` is not caught by
+`phase_margin` (a resistive load switch adds phase lead) and is listed as a miss.
+
+The datasheet (`doc/datasheet.md`) carries the power and noise breakdowns, the area, the plots of
+the residue, the calibrated spectrum, the SNDR against frequency and level, and the calibration's
+error.
 
 ## Commands
 | command | what it does |

@@ -48,7 +48,40 @@ its previous sub-DAC level on its sampling capacitors until our phi2, so each re
 small share of that level (`memory` bench, `load_memory` row).
 
 ## Results
-RESULTS_TABLE
+The rows of the specification and the project's own rows, from the CI run of this landing
+(`.ci/run` in a clean clone of commit 8675085, `signoff run` of both configurations). The status
+column names each figure's source. Threshold errors and offsets are before calibration, SNDR after
+it.
+
+| Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | Status |
+|---|---|---|---|---|---|---|---|
+| `residue_gain` | >= 1.8, <= 2 | V/V | 1.849 | 1.867 | 1.839 | 1.845 | met, extracted core |
+| `residue_gain_mismatch` | >= 1.8, <= 2, mean +/- 3 sigma of 30 | V/V | 1.843 to 1.853 |  |  |  | met, extracted core |
+| `stage_tt` | >= 1.8, <= 2 | V/V | 1.849 |  |  |  | met, extracted core |
+| `phase_margin` | >= 60 | deg | 110.9 | 112.5 | 112.1 | 110.2 | met, schematic parts with extracted wiring |
+| `noise` | <= 300 | uV | 234.3 | 226.3 | 226.3 | 245.0 | met, extracted core |
+| `threshold_error_high` | >= -80, <= 80, mean +/- 3 sigma of 30 | mV | -8.1 to 39.1 | -1.1 to 44.0 | -4.2 to 45.4 | -7.7 to 38.0 | met, extracted core |
+| `threshold_error_low` | >= -80, <= 80, mean +/- 3 sigma of 30 | mV | -6.4 to 38.6 | 2.7 to 40.9 | -0.9 to 41.3 | -6.2 to 34.4 | met, extracted core |
+| `power` | <= 1.2 | mW | 1.072 |  |  |  | met, extracted core |
+| `bias_servo_margin` | >= 60 | deg | 91.7 | 91.9 | 93.0 | 90.5 | met, schematic |
+| `bias_startup` | <= 1000 | ns | 351.7 | 436.9 | 456.8 | 277.2 | met, schematic |
+| `sndr_calibrated` | >= 56 | dB | 63.32 | 63.99 | 62.73 | 63.35 | met, model with extracted-core parameters |
+| `model_gain_agreement` | <= 0.02 | V/V | 0.0008 | 0.0001 | 0.0008 | 0.0041 | met, model against extracted core |
+| `calibration_cubic` | <= 0.5 | LSB | 0.280 |  |  |  | met, model and RTL |
+| `logic_bench` | 0 | count | 0 |  |  |  | met, RTL in Icarus |
+| `flow_setup_slack`, `flow_hold_slack`, `flow_violations` | >= 0, >= 0, 0 | ns, ns, count | 0.994, 0.090, 0 |  |  |  | met, routed block (slow and fast corners, 5% derate) |
+| `loop_gain_vs_baseline` | >= 2 (stretch) | dB | 2.54 | 2.42 | 2.29 | 2.77 | met, schematic (stretch) |
+| `sndr_calibrated_stretch` | >= 59 (stretch) | dB | 63.32 | 63.99 | 62.73 | 63.35 | met, model (stretch) |
+| `area_mdac_core` | reported (stretch) | um2 | 9467 |  |  |  | drawn (about 142 x 67 um) |
+| `switch_hd3` | <= -62 | dBc | -98.1 | -90.7 | -95.5 | -97.3 | met, extracted core |
+| `load_memory` | <= 50 | uV | 6.2 | 17.9 | 41.4 | 7.4 | met, extracted core |
+
+The residue's offsets before calibration, from the gain fit of the `residue` bench on the extracted
+core, are within 0.7 mV at every corner (tt: +0.29, 0.00 and -0.35 mV for D = -1, 0 and +1;
+ff_cold: +0.69, 0.00 and -0.58 mV), and the output common mode lies 26.9 mV below to 4.7 mV above
+vdd/2. The model's parameters at each corner (gain, loop gain, settling, cubic term, tracking delay,
+thresholds, noise and memory) are printed by the `model` bench and described in the model notes
+(doc/model.md).
 
 ## Power
 At tt (1.2 V, 27 C) with a -1 dBFS input near 39 MHz, from `signoff sim benches/datasheet.toml
