@@ -26,6 +26,8 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib \
                         $(SRAM_DIR)/lib/$(SRAM_NAME)_fast_1p32V_m55C.lib
 
 # FLOORPLAN
+# The SRAM's 784.48 um sets the width; a core 238 um tall was 90% full and failed detailed
+# placement, so it is 347.76 um tall with half of its rows under cells
 export DIE_AREA = 0 0 880.32 399.42
 export CORE_AREA = 24.96 26.46 855.36 374.22
 export MACRO_PLACEMENT_TCL = $(FLOW_DIR)/macro.tcl
@@ -45,10 +47,12 @@ export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # CLOCK TREE
+# The Liberty's fanout limit of 8 binds the tree too
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
+# 0.10 left 0.038 ns at the SRAM's inputs, whose hold is 0.3 to 1.0 ns
 export HOLD_SLACK_MARGIN = 0.15
 export SETUP_SLACK_MARGIN = 0.1
 

@@ -37,7 +37,7 @@ The period is 12.5 ns. Edges are given at their 50% points from the start of a c
 |---|---|
 | phi1 high (input tracks, gates biased, output reset) | 0.25 to 6.25 ns |
 | phi1e falls: sampling instant | 6.00 ns |
-| comparators decide | 6.03 to 6.10 ns (30 ps at ff_cold, 100 ps at ss_cold and ss_hot) |
+| comparators decide | 6.03 to 6.10 ns (30 ps at ff_cold, 100 ps at ss_cold and ss_hot, `subadc` bench of the previous landing, kept in the pending row `aperture_skew`) |
 | sub-DAC level valid | by 7.00 ns |
 | phi2 high (amplification, output drives the next stage) | 7.00 to 12.00 ns |
 | residue valid | 11.95 ns |
@@ -106,7 +106,7 @@ current into the clocked loads differently.
 
 ## Noise
 Input-referred noise at 85 C, an estimate from kT/C plus .noise on the extracted core (`noise`
-bench, CI run of this landing). The phi1 terms are the charge sampled on the gate islands and
+bench, CI run of commit 8675085). The phi1 terms are the charge sampled on the gate islands and
 plates, the phi2 terms the output noise during amplification, both referred to the input by the
 noise gain.
 
@@ -123,7 +123,8 @@ noise gain.
 | total | 234.3 | 226.3 | 226.3 | 245.0 |
 
 ss_cold and ss_hot differ only in temperature, which the noise row fixes at 85 C, so their noise
-is the same. The model takes the noise at its own corner's temperature (213.9 uV at tt), and at
+is the same. The model takes the noise at its own corner's temperature (213.9 uV at tt, model bench in the same
+CI run), and at
 -1 dBFS the noise sets the calibrated SNDR: 20 log(0.315 V / 234 uV) is 62.6 dB.
 
 ## Calibration
@@ -182,5 +183,7 @@ routing violation in that run), as the flow notes (doc/flow.md) describe.
 ## Known limits
 The open points stand in `signoff/pending`. Those that bear on use are the comparators' 30 to
 100 ps decision after the sampling instant (the plan asked 50 ps, and the threshold rows are met
-with it), the comparator's 837 ps decision at ss_cold with 5 mV of overdrive, and the residue
-gain's small margin (1.802) at the crossed corner of fast transistors, 1.14 V and 85 C.
+with it), the comparator's 837 ps decision at ss_cold with 5 mV of overdrive (the delay table
+that `make tables` writes, sizing/tables/comparator_delay.csv), and the residue gain's small
+margin (1.802) at the crossed corner of fast transistors, 1.14 V and 85 C (`make crossed`,
+recorded in doc/crossed_corners.md).
