@@ -5,7 +5,7 @@ The plan was reviewed three times: once before any circuit (findings 1 to 8), on
 of the model and the bench load (cases A and B), and once after the first transistor-level landing
 (findings 9 to 12). Each line keeps the failing case, its severity, the fix or the reason for none,
 and the test or run that covers it with its result. Figures come from the CI run of 2026-12-20
-(``make test`` in a clean clone of commit 8675085, ``signoff run`` of both configurations) unless another run is
+(``make test`` in a clean clone of commit 69f96f1, ``signoff run`` of both configurations) unless another run is
 named. The MDAC core is drawn and extracted; every other block is simulated as its schematic.
 
 .. list-table::
@@ -78,7 +78,7 @@ named. The MDAC core is drawn and extracted; every other block is simulated as i
      - CI would not fit its time.
      - Medium
      - Per-run budgets, faults aimed at short benches.
-     - CI duration: 27 minutes on 8 cores, 118 core-minutes of CPU, for pytest, both ``signoff run`` configurations with the model, logic and flow benches, and their faults (the first landing took 52 minutes). The flow takes 8.5 minutes of it (pending ``flow_time``).
+     - CI duration: 31 minutes on 8 cores, 138 core-minutes of CPU, for pytest, both ``signoff run`` configurations with the model, logic and flow benches, and their faults (the first landing took 52 minutes). The flow takes 9.4 minutes of it, after the decks (pending ``flow_time`` and ``ci_wall_time``).
    * - A
      - The model applies switch distortion as a cubic of the sampled value, so the slow
        calibration ramp learns it and the calibrated SNDR reads about 12 dB optimistic.

@@ -47,8 +47,8 @@ OpenROAD flow. The datasheet is `doc/datasheet.md`.
 
 ## Results
 Every figure below comes from one CI run, `.ci/run` (`make test`) in a clean clone of commit
-8675085 on 2026-12-20, which took 27 minutes on 8 cores (118 core-minutes of CPU). The flow of the calibration logic took 8.5
-minutes of that time.
+69f96f1 on 2026-12-20, which took 31 minutes on 8 cores (138 core-minutes of CPU, within the 200 allowed). The flow of the
+calibration logic took 9.4 minutes of that time, after the decks (pending `ci_wall_time`).
 `signoff run signoff/mdac_core.toml` ended SIGNOFF PASS and `signoff run signoff/krevan.toml`
 ended SIGNOFF OPEN, with every failing item on `signoff/pending`. The MDAC core is extracted in
 every row that uses it (residue, noise, memory, power, subadc, switch, model). The loops bench

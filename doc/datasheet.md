@@ -49,7 +49,7 @@ small share of that level (`memory` bench, `load_memory` row).
 
 ## Results
 The rows of the specification and the project's own rows, from the CI run of this landing
-(`.ci/run` in a clean clone of commit 8675085, `signoff run` of both configurations). The status
+(`.ci/run` in a clean clone of commit 69f96f1, `signoff run` of both configurations). The status
 column names each figure's source. Threshold errors and offsets are before calibration, SNDR after
 it.
 
@@ -106,7 +106,7 @@ current into the clocked loads differently.
 
 ## Noise
 Input-referred noise at 85 C, an estimate from kT/C plus .noise on the extracted core (`noise`
-bench, CI run of commit 8675085). The phi1 terms are the charge sampled on the gate islands and
+bench, CI run of commit 69f96f1). The phi1 terms are the charge sampled on the gate islands and
 plates, the phi2 terms the output noise during amplification, both referred to the input by the
 noise gain.
 
