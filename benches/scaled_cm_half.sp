@@ -1,0 +1,40 @@
+Krevan scaled common mode, half scale: output common mode with the input common mode at the window's edges
+.include ../spice/scaled_stage.spice
+.include ../spice/bias_replica.spice
+.include scaled_ports.spice
+
+.param window=0.09
+
+* INPUT
+* Levels in all three sub-ranges, one a conversion, with the input common mode at vcm - window
+* for conversions 0 to 5 and at vcm + window from conversion 6 on; each change lands after the
+* input switches open, which for this even stage is after 12.3 ns in the period. The stage runs as stage 2, loaded by a quarter stage (stage 3).
+vdiff vdiff 0 pwl(0n 0 1n -0.3 24.8n -0.3 24.85n 0.1 37.3n 0.1 37.35n 0.35 49.8n 0.35 49.85n -0.3
++ 62.3n -0.3 62.35n 0.1 74.8n 0.1 74.85n 0.35 87.3n 0.35 87.35n -0.3 99.8n -0.3 99.85n 0.1 112.3n 0.1
++ 112.35n 0.35 124.8n 0.35 124.85n -0.3 137.3n -0.3 137.35n 0.1 149.8n 0.1 149.85n 0.35)
+vcmin vcm_in 0 pwl(0n {vdd/2-window} 74.8n {vdd/2-window} 74.85n {vdd/2+window})
+einp inps vcm_in vdiff 0 0.5
+einn inns vcm_in vdiff 0 -0.5
+rinp inps vinp 50
+rinn inns vinn 50
+
+xdut vinp vinn voutp voutn dhi dlo vrefp vrefn vcm vbn vbp phi2 phi2e phi1 vdddut 0 scaled_stage scale=0.5
+xnext voutp voutn nextp nextn nexthi nextlo vrefp vrefn vcm vbn vbp phi1 phi1e phi2 vdd 0 scaled_stage scale=0.25
+
+* The stage's servo starts near its level for the low edge, so the first half needs no settling
+* time; the second half shows the servo settling from it
+.ic v(xdut.vbpk)=0.56 v(xnext.vbpk)=0.62
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save vinp vinn voutp voutn xdut.vbpk vdd
+tran 100p 156n
+let incm = (v(vinp) + v(vinn))/2
+let voutcm = (v(voutp) + v(voutn))/2
+let vbpk = v(xdut.vbpk)
+let supply = v(vdd)
+wrdata scaled_cm.txt incm voutcm vbpk supply
+.endc
+.end
