@@ -35,7 +35,7 @@ xwireoutp outp vss cparasitic c=8f       ; estimate
 xwireoutn outn vss cparasitic c=8f       ; estimate
 xreferencep vcm platep vdd vss vdd vss tgate wn=40u wp=40u ngn=10 ngp=10   ; sub-DAC switch, about 150 ohm
 xreferencen vcm platen vdd vss vdd vss tgate wn=40u wp=40u ngn=10 ngp=10
-xload outp outn vcm vcm vss vdd vdd vss vdd vss nextload
+xload outp outn vcm vcm vcm vss vdd vdd vss vss vdd vss nextload
 lholdngp ngatep vbn 1g
 lholdpgp pgatep vbp 1g
 lholdngn ngaten vbn 1g
@@ -50,7 +50,7 @@ xsidep vcm platep ampp outp vbn vbp vcm vss vss vss vdd vss baseline_side
 xsiden vcm platen outn outn vbn vbp vcm vss vss vss vdd vss baseline_side
 xreferencep vcm platep vdd vss vdd vss tgate wn=40u wp=40u ngn=10 ngp=10
 xreferencen vcm platen vdd vss vdd vss tgate wn=40u wp=40u ngn=10 ngp=10
-xload outp outn vcm vcm vss vdd vdd vss vdd vss nextload
+xload outp outn vcm vcm vcm vss vdd vdd vss vss vdd vss nextload
 lholdngp xsidep.ngate vbn 1g
 lholdpgp xsidep.pgate vbp 1g
 lholdsump xsidep.sum vcm 1g

@@ -35,7 +35,7 @@ xpout pgate out cparasitic c=2.5f
 xarray platep ngatep pgatep outp platen ngaten pgaten outn vss capsplit
 xampp ndevp pdevp ampp vdd vss classab_amp
 xampn ndevn pdevn ampn vdd vss classab_amp
-xdac vdd vdd vdd vss vrefp vcm vrefn platep platen vdd vss subdac   ; decision +1 held through phi2
+xdac vdd vss vdd vss vdd vss vrefp vcm vrefn platep platen vdd vss subdac   ; decision +1 held through phi2
 xinputp vcm platep vss vdd vdd vss inputswitch
 xinputn vcm platen vss vdd vdd vss inputswitch
 xbiasnp vbn ngatep vcm vss vdd vdd vss biasswitch
@@ -52,15 +52,13 @@ xwirep platep ngatep pgatep outp vss corewiring
 xwiren platen ngaten pgaten outn vss corewiring
 xwireplates platep platen cparasitic c=2f
 
-* next-stage load, connected: its input switch on, its hold switches off
+* next-stage load, connected: its input switch on, its reference switches off, its comparators
+* in reset
 xconnectboostp outp connectgatep vdd vss vdd vss inputbooster
 xconnectboostn outn connectgaten vdd vss vdd vss inputbooster
 xconnectp outp loadp connectgatep vss loadswitch
 xconnectn outn loadn connectgaten vss loadswitch
-xholdp vcm loadp vss vdd vdd vss tgate wn=8u wp=16u ngn=2 ngp=4
-xholdn vcm loadn vss vdd vdd vss tgate wn=8u wp=16u ngn=2 ngp=4
-xcsp loadp vss nextcs
-xcsn loadn vss nextcs
+xplates loadp loadn vcm vcm vcm vss vss vdd vss nextinput
 
 lholdngp ngatep vbn {hold}
 lholdpgp pgatep vbp {hold}

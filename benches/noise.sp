@@ -49,17 +49,15 @@ hsumpn sense sum3 vsensepn -1
 .subckt phase2 outp outn refp refn vbn vbp vcm inputgate vdd vss
 xcore vcm vcm platep platen outp outn ngatep ngaten pgatep pgaten vbn vbn vbp vbp vcm
 + vss vss vss vss vss vss vss vss vdd vdd vss mdac_core
-xdac vdd vdd vdd vss refp vcm refn platep platen vdd vss subdac
+xdac vdd vss vdd vss vdd vss refp vcm refn platep platen vdd vss subdac
 
-* next-stage load, connected: its input switch on, its hold switches off
+* next-stage load, connected: its input switch on, its reference switches off, its comparators
+* in reset
 xloadboostp outp loadgatep vdd vss vdd vss inputbooster
 xloadboostn outn loadgaten vdd vss vdd vss inputbooster
 xloadp outp loadp loadgatep vss loadswitch
 xloadn outn loadn loadgaten vss loadswitch
-xholdp vcm loadp vss vdd vdd vss tgate wn=8u wp=16u ngn=2 ngp=4
-xholdn vcm loadn vss vdd vdd vss tgate wn=8u wp=16u ngn=2 ngp=4
-xcsp loadp vss nextcs
-xcsn loadn vss nextcs
+xplates loadp loadn vcm vcm vcm vss vss vdd vss nextinput
 lholdloadp loadgatep inputgate {hold}
 lholdloadn loadgaten inputgate {hold}
 
@@ -161,10 +159,10 @@ let unit_cap = abs(i(vunit))/(2*pi*1e6)
 let gain = abs(v(outp) - v(outn))
 wrdata scale.txt unit_cap gain
 
-noise v(sense) vrefsource dec 20 1meg 1t 1
+noise v(sense) vrefsource dec 20 10k 1t 1
 setplot noise1
 wrdata phase1.txt all
-noise v(outp, outn) vrefsource dec 20 1meg 1t 1
+noise v(outp, outn) vrefsource dec 20 10k 1t 1
 setplot noise3
 wrdata phase2.txt all
 .endc

@@ -38,9 +38,6 @@ save @n.xdut.xclock.xt3a.xp.nsg13_lv_pmos[ids]
 save @n.xdut.xclock.xt3b.xp.nsg13_lv_pmos[ids]
 save @n.xdut.xclock.xt3c.xp.nsg13_lv_pmos[ids]
 save @n.xdut.xclock.xt3d.xp.nsg13_lv_pmos[ids]
-save @n.xdut.xclock.xc3a.xp.nsg13_lv_pmos[ids]
-save @n.xdut.xclock.xc3b.xp.nsg13_lv_pmos[ids]
-save @n.xdut.xclock.xc3c.xp.nsg13_lv_pmos[ids]
 
 tran 100p 212.5n
 * sixteen conversions after the first
@@ -49,7 +46,7 @@ meas tran supply_volts avg v(vdd) from=12.5n to=212.5n
 let p_mw = -supply_current * supply_volts * 1e3
 echo "p_stage_mw = $&p_mw"
 
-let clock_current = abs(@n.xdut.xclock.xt1a.xp.nsg13_lv_pmos[ids] + @n.xdut.xclock.xt1b.xp.nsg13_lv_pmos[ids] + @n.xdut.xclock.xt1c.xp.nsg13_lv_pmos[ids] + @n.xdut.xclock.xt1d.xp.nsg13_lv_pmos[ids] + @n.xdut.xclock.xc1a.xp.nsg13_lv_pmos[ids] + @n.xdut.xclock.xc1b.xp.nsg13_lv_pmos[ids] + @n.xdut.xclock.xc1c.xp.nsg13_lv_pmos[ids] + @n.xdut.xclock.xt2a.xp.nsg13_lv_pmos[ids] + @n.xdut.xclock.xt2b.xp.nsg13_lv_pmos[ids] + @n.xdut.xclock.xt2c.xp.nsg13_lv_pmos[ids] + @n.xdut.xclock.xt2d.xp.nsg13_lv_pmos[ids] + @n.xdut.xclock.xc2a.xp.nsg13_lv_pmos[ids] + @n.xdut.xclock.xc2b.xp.nsg13_lv_pmos[ids] + @n.xdut.xclock.xc2c.xp.nsg13_lv_pmos[ids] + @n.xdut.xclock.xc2j.xp.nsg13_lv_pmos[ids] + @n.xdut.xclock.xc2k.xp.nsg13_lv_pmos[ids] + @n.xdut.xclock.xt3a.xp.nsg13_lv_pmos[ids] + @n.xdut.xclock.xt3b.xp.nsg13_lv_pmos[ids] + @n.xdut.xclock.xt3c.xp.nsg13_lv_pmos[ids] + @n.xdut.xclock.xt3d.xp.nsg13_lv_pmos[ids] + @n.xdut.xclock.xc3a.xp.nsg13_lv_pmos[ids] + @n.xdut.xclock.xc3b.xp.nsg13_lv_pmos[ids] + @n.xdut.xclock.xc3c.xp.nsg13_lv_pmos[ids])
+let clock_current = abs(@n.xdut.xclock.xt1a.xp.nsg13_lv_pmos[ids] + @n.xdut.xclock.xt1b.xp.nsg13_lv_pmos[ids] + @n.xdut.xclock.xt1c.xp.nsg13_lv_pmos[ids] + @n.xdut.xclock.xt1d.xp.nsg13_lv_pmos[ids] + @n.xdut.xclock.xc1a.xp.nsg13_lv_pmos[ids] + @n.xdut.xclock.xc1b.xp.nsg13_lv_pmos[ids] + @n.xdut.xclock.xc1c.xp.nsg13_lv_pmos[ids] + @n.xdut.xclock.xt2a.xp.nsg13_lv_pmos[ids] + @n.xdut.xclock.xt2b.xp.nsg13_lv_pmos[ids] + @n.xdut.xclock.xt2c.xp.nsg13_lv_pmos[ids] + @n.xdut.xclock.xt2d.xp.nsg13_lv_pmos[ids] + @n.xdut.xclock.xc2a.xp.nsg13_lv_pmos[ids] + @n.xdut.xclock.xc2b.xp.nsg13_lv_pmos[ids] + @n.xdut.xclock.xc2c.xp.nsg13_lv_pmos[ids] + @n.xdut.xclock.xc2j.xp.nsg13_lv_pmos[ids] + @n.xdut.xclock.xc2k.xp.nsg13_lv_pmos[ids] + @n.xdut.xclock.xt3a.xp.nsg13_lv_pmos[ids] + @n.xdut.xclock.xt3b.xp.nsg13_lv_pmos[ids] + @n.xdut.xclock.xt3c.xp.nsg13_lv_pmos[ids] + @n.xdut.xclock.xt3d.xp.nsg13_lv_pmos[ids])
 meas tran clock_average avg clock_current from=12.5n to=212.5n
 let p_clkgen_uw = clock_average * supply_volts * 1e6
 echo "p_clkgen_uw = $&p_clkgen_uw"

@@ -10,21 +10,23 @@ Krevan supply power by block: the power deck with one ammeter in each block's su
 
 * STAGE WITH AMMETERS
 * the top level of spice/krevan_stage.spice, each block on its own zero-volt branch of vdd
-.subckt krevan_stage vinp vinn voutp voutn dhi dlo vrefp vrefn vcm ibias phi1 phi1e phi2 vdd vss
+.subckt krevan_stage vinp vinn voutp voutn dhi dlo vrefp vrefn vcm ibias vbn vbp phi1 phi1e phi2 vdd vss
 vclock vdd vddclock 0
 vbias vdd vddbias 0
 vboost vdd vddboost 0
 vmdac vdd vddmdac 0
 vcomparators vdd vddcomparators 0
 vdac vdd vdddac 0
-xclock phi1 phi1e phi2 p1 p1b p1e p1eb p2 p2b clkc vddclock vss clkgen
+xclock phi1 phi1e phi2 p1 p1b p1e p1eb p2 clkc vddclock vss clkgen
 xbias ibias vcm vbn vbp vddbias vss bias_replica
 xboost vinp vinn vcm ginp ginn gbnp gbnn gbpp gbpn grstp grstn p1 p1b p1e p1eb vddboost vss switch_boost
 xmdac vinp vinn platep platen voutp voutn ngatep ngaten pgatep pgaten vbn vbn vbp vbp vcm
 + ginp ginn gbnp gbnn gbpp gbpn grstp grstn p1b vddmdac vss mdac_core
-xhigh platep platen vrefp vrefn clkc dhi dhib vddcomparators vss strongarm
-xlow platep platen vrefn vrefp clkc dlo dlob vddcomparators vss strongarm
-xdac dhi dlo p2 p2b vrefp vcm vrefn platep platen vdddac vss subdac
+xhigh platep platen vrefp vrefn clkc dhi dhib seth rsth vddcomparators vss strongarm
+xlow platep platen vrefn vrefp clkc dlo dlob setl rstl vddcomparators vss strongarm
+xwireplatep platep vss cparasitic c=15f
+xwireplaten platen vss cparasitic c=15f
+xdac seth rsth setl rstl p2 vss vrefp vcm vrefn platep platen vdddac vss subdac
 .ends krevan_stage
 
 * INPUT AND NEXT-STAGE DECISIONS AS IN THE POWER DECK

@@ -25,12 +25,15 @@ rinp inps vinp 50
 rinn inns vinn 50
 
 * STAGE
-xdut vinp vinn voutp voutn dhi dlo vrefp vrefn vcm ibias phi1 phi1e phi2 vdd 0 krevan_stage
+xdut vinp vinn voutp voutn dhi dlo vrefp vrefn vcm ibias vbn vbp phi1 phi1e phi2 vdd 0 krevan_stage
 cdhi dhi 0 5f
 cdlo dlo 0 5f
 
 * NEXT-STAGE LOAD
-* held in phi1 at the next stage's sub-DAC level for its decision d2 (a deck source, -1, 0 or +1)
+* held in phi1 at the next stage's sub-DAC level for its decision d2 (a deck source, -1, 0 or +1),
+* its plates reset to vcm between phi1 and phi2; on its own supply, so that the stage's power
+* leaves it out
+vddload vddload 0 {vdd}
 bholdp holdps 0 v = v(vcms) + 0.125*v(d2)
 bholdn holdns 0 v = v(vcms) - 0.125*v(d2)
 rholdp holdps holdp 10
@@ -39,4 +42,5 @@ vlp1 lp1 0 pulse({vdd} 0 6.225n 50p 50p 6.45n 12.5n)
 vlp1b lp1b 0 pulse(0 {vdd} 6.225n 50p 50p 6.45n 12.5n)
 vlp2 lp2 0 pulse(0 {vdd} 6.975n 50p 50p 4.95n 12.5n)
 vlp2b lp2b 0 pulse({vdd} 0 6.975n 50p 50p 4.95n 12.5n)
-xload voutp voutn holdp holdn lp1 lp1b lp2 lp2b vdd 0 nextload
+vlreset lreset 0 pulse(0 {vdd} 6.325n 50p 50p 0.55n 12.5n)
+xload voutp voutn holdp holdn vcm lp1 lp1b lp2 lp2b lreset vddload 0 nextload

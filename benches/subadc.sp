@@ -42,7 +42,7 @@ rsrcp srcp vinp 50
 rsrcn srcn vinn 50
 
 * SAMPLING NETWORK
-xclock phi1 phi1e phi2 p1 p1b p1e p1eb p2 p2b clkc vdd 0 clkgen
+xclock phi1 phi1e phi2 p1 p1b p1e p1eb p2 clkc vdd 0 clkgen
 xbias ibias vcm vbn vbp vdd 0 bias_replica
 xboost vinp vinn vcm ginp ginn gbnp gbnn gbpp gbpn grstp grstn p1 p1b p1e p1eb vdd 0 switch_boost
 xmdac vinp vinn platep platen voutp voutn ngatep ngaten pgatep pgaten bnp bnn bpp bpn vcm
@@ -55,14 +55,14 @@ vsensepp vbp bpp 0
 vsensepn vbp bpn 0
 
 * COMPARATORS
-xhigh platep platen vrefp vrefn clkc dhi dhib vdd 0 strongarm
-xlow platep platen vrefn vrefp clkc dlo dlob vdd 0 strongarm
+xhigh platep platen vrefp vrefn clkc dhi dhib seth rsth vdd 0 strongarm
+xlow platep platen vrefn vrefp clkc dlo dlob setl rstl vdd 0 strongarm
 xwdhi dhi 0 cparasitic c=5f       ; estimate, decision to the back end
 xwdlo dlo 0 cparasitic c=5f       ; estimate
 
 * SUB-DAC
 * Its open reference switches load the plates, which sets their kickback and tracking delay
-xdac dhi dlo p2 p2b vrefp vcm vrefn platep platen vdd 0 subdac
+xdac seth rsth setl rstl p2 0 vrefp vcm vrefn platep platen vdd 0 subdac
 
 .control
 set num_threads=1
@@ -70,7 +70,7 @@ set num_threads=1
 * than 1.3 mV at tt. The operating point goes straight to source stepping, because Newton and
 * gmin stepping failed first and cost 9 s at ff_cold.
 option reltol=1e-3 method=trap noopiter gminsteps=0
-save v(srcp) v(srcn) v(platep) v(platen) v(dhi) v(dlo) i(vsensenp) i(vsensenn) i(vsensepp) i(vsensepn)
+save v(srcp) v(srcn) v(platep) v(platen) v(dhi) v(dlo) i(vsensenp) i(vsensenn) i(vsensepp) i(vsensepn) v(clkc) v(seth) v(rsth) v(setl) v(rstl) v(gbnp) v(gbnn) v(gbpp) v(gbpn) v(ngatep) v(ngaten) v(pgatep) v(pgaten)
 
 * SCHEDULE
 * conversion 0 warms up; then groups of four: high threshold rising, low falling, high falling,
@@ -143,7 +143,7 @@ end
 
 set wr_singlescale
 set wr_vecnames
-wrdata subadc.txt v(srcp) v(srcn) v(platep) v(platen) v(dhi) v(dlo) i(vsensenp) i(vsensenn) i(vsensepp) i(vsensepn)
+wrdata subadc.txt v(srcp) v(srcn) v(platep) v(platen) v(dhi) v(dlo) i(vsensenp) i(vsensenn) i(vsensepp) i(vsensepn) v(clkc) v(seth) v(rsth) v(setl) v(rstl) v(gbnp) v(gbnn) v(gbpp) v(gbpn) v(ngatep) v(ngaten) v(pgatep) v(pgaten)
 
 .endc
 .end

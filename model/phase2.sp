@@ -14,15 +14,12 @@ Krevan model: closed-loop gain and loop gain of the phi2 network at 1 MHz
 * 1 GH inductors, open above 100 kHz.
 .subckt surround outp outn platep platen ngatep pgatep ngaten pgaten vbn vbp vcm vrefp vrefn
 + loadgate vdd vss
-xdac vdd vdd vdd vss vrefp vcm vrefn platep platen vdd vss subdac
+xdac vdd vss vdd vss vdd vss vrefp vcm vrefn platep platen vdd vss subdac
 xloadboostp outp loadgatep vdd vss vdd vss inputbooster
 xloadboostn outn loadgaten vdd vss vdd vss inputbooster
 xloadp outp loadp loadgatep vss loadswitch
 xloadn outn loadn loadgaten vss loadswitch
-xholdp vcm loadp vss vdd vdd vss tgate wn=8u wp=16u ngn=2 ngp=4
-xholdn vcm loadn vss vdd vdd vss tgate wn=8u wp=16u ngn=2 ngp=4
-xcsp loadp vss nextcs
-xcsn loadn vss nextcs
+xplates loadp loadn vcm vcm vcm vss vss vdd vss nextinput
 lholdloadp loadgatep loadgate {hold}
 lholdloadn loadgaten loadgate {hold}
 lholdngp ngatep vbn {hold}

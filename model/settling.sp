@@ -58,6 +58,7 @@ rphi2b phi2bs p2b 50
 * DECISIONS
 * 0 for conversion 1, +1 for conversion 2, changed while phi2 is low
 vdhi dhi 0 pwl(0 0 35.5n 0 35.55n {hi})
+vdhib dhib 0 pwl(0 {hi} 35.5n {hi} 35.55n 0)
 vdlo dlo 0 {hi}
 
 * INPUT
@@ -73,11 +74,11 @@ rinn inns vinn 50
 xboost vinp vinn vcm ginp ginn gbnp gbnn gbpp gbpn grstp grstn p1 p1b p1e p1eb vdd 0 switch_boost
 xcore vinp vinn platep platen voutp voutn ngatep ngaten pgatep pgaten vbn vbn vbp vbp vcm
 + ginp ginn gbnp gbnn gbpp gbpn grstp grstn p1b vdd 0 mdac_core
-xdac dhi dlo p2 p2b vrefp vcm vrefn platep platen vdd 0 subdac
+xdac dhi dhib dlo 0 p2 0 vrefp vcm vrefn platep platen vdd 0 subdac
 
 * NEXT-STAGE LOAD
 * held at vcm in phi1, connected in phi2
-xload voutp voutn vcm vcm p1 p1b p2 p2b vdd 0 nextload
+xload voutp voutn vcm vcm vcm p1 p1b p2 p2b 0 vdd 0 nextload
 
 .control
 set num_threads=1

@@ -1,6 +1,6 @@
 * Drain and source junction areas are left at 0: the kit computes them from w and ng
 
-.subckt strongarm inp inn refp refn clk outp outn vdd vss
+.subckt strongarm inp inn refp refn clk outp outn set rst vdd vss wref=1.45u
 
 * TAIL
 xtail tail clk vss vss sg13_lv_nmos w=6u l=0.13u ng=3    ; holds the tail near vss, so the pairs stay in strong inversion
@@ -9,8 +9,8 @@ xtail tail clk vss vss sg13_lv_nmos w=6u l=0.13u ng=3    ; holds the tail near v
 * x takes inp and refn, y takes inn and refp, so the pair currents balance near inp-inn = (refp-refn)/2
 xin1 x inp tail vss sg13_lv_nmos w=3.2u l=0.5u ng=2    ; WL 1.6 um2, 4.4 mV pair sigma at 3.9 mV um; L 0.5 um keeps the 2:1 gm ratio linear
 xin2 y inn tail vss sg13_lv_nmos w=3.2u l=0.5u ng=2   ; matched to xin1
-xref1 x refn tail vss sg13_lv_nmos w=1.45u l=0.5u ng=1   ; under half the input pair: a 113 mV static trip, which the plates' kickback lifts to about 125 mV in the stage
-xref2 y refp tail vss sg13_lv_nmos w=1.45u l=0.5u ng=1   ; matched to xref1
+xref1 x refn tail vss sg13_lv_nmos w={wref} l=0.5u ng=1   ; 1.45 um, under half the input pair: a 113 mV static trip, which the plates' kickback lifts to about 125 mV in the stage
+xref2 y refp tail vss sg13_lv_nmos w={wref} l=0.5u ng=1   ; matched to xref1
 
 * REGENERATION
 xln1 on op x vss sg13_lv_nmos w=1u l=0.13u ng=1        ; small: latch offset is divided by the integration gain
@@ -27,10 +27,17 @@ xro2 op clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1   ; matched to xro1
 * OUTPUT BUFFERS
 * Equal inverters isolate on and op from the latch, whose input load depends on the held state
 * and so gave 6 mV of hysteresis when on and op drove the latch directly
-xbn1 set on vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; minimum inverter: drives only one NOR input
-xbp1 set on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1   ; twice the NMOS for equal edges
-xbn2 rst op vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; matched to xbn1
-xbp2 rst op vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1   ; matched to xbp1
+xbn1 set on vss vss sg13_lv_nmos w=1u l=0.13u ng=1   ; one NOR input and two decode gates, about 10 fF with the wire
+xbp1 set on vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1   ; twice the NMOS for equal edges
+xbn2 rst op vss vss sg13_lv_nmos w=1u l=0.13u ng=1   ; matched to xbn1
+xbp2 rst op vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1   ; matched to xbp1
+
+* set and rst return to zero in reset, so the sub-DAC decodes them directly and drives no level
+* until the comparator has decided
+xwireset set vss cparasitic c=3f       ; estimate, route to the sub-DAC decode
+xwirerst rst vss cparasitic c=3f       ; estimate
+xwireon on vss cparasitic c=0.5f       ; estimate, latch node
+xwireop op vss cparasitic c=0.5f       ; estimate
 
 * SR LATCH
 * NOR pair: set rises when inp wins; both low in reset, so the pair holds

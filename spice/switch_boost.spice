@@ -14,10 +14,12 @@ xwirebottom bottom vss cparasitic c=3f ; estimate, bottom plate to substrate
 * The precharge PMOS takes its gate from the switch gate and its well from the top plate, so it
 * is off with vgs 0 while the gate is boosted and needs no clock doubler
 xcharge top gate vdd top sg13_lv_pmos w=1u l=0.13u ng=1          ; refills the top plate within 0.5 ns
-xbottom bottom hold vss vss sg13_lv_nmos w=4u l=0.13u ng=2        ; carries the gate's charging current
+xbottom bottom hold vss vss sg13_lv_nmos w=8u l=0.13u ng=4        ; carries the gate's charging current; at 4 um the bottom plate fell 77 mV below vss as the gate charged
 * The bottom plate is released late, so that it stays on vss while the gate charges
 xholdup hold en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xholddown hold en vss vss sg13_lv_nmos w=0.3u l=0.6u ng=1         ; slow fall
+* The rising en kicks hold above vdd through the pair's overlap; 4 fF halves the kick
+xholdcap hold vss cparasitic c=4f
 
 * boost path
 xinput a gate bottom vss sg13_lv_nmos w=2u l=0.13u ng=1       ; bottom plate follows a within 20 ps

@@ -256,8 +256,11 @@ def load_post():
     return module
 
 
-def subadc_record(folder, offset_hi=0.004, offset_lo=-0.006, skew=40e-12, step=10e-12):
-    """A record whose islands freeze 0.2 ns after the nominal instant and whose comparators decide skew later."""
+def subadc_record(folder, offset_hi=0.004, offset_lo=-0.006, skew=40e-12, step=10e-12, clock_after=30e-12,
+                  late=None):
+    """A record whose islands freeze 0.2 ns after the nominal instant, whose comparator clock rises
+    clock_after the freeze and whose comparators decide skew later (late: conversion index and
+    extra decision delay of the high comparator)."""
     post = load_post()
     slew = 2 * np.pi * 39e6 * 0.5 * np.sqrt(1 - 0.25**2)
     freeze = post.INSTANT + 0.2e-9
@@ -278,6 +281,17 @@ def subadc_record(folder, offset_hi=0.004, offset_lo=-0.006, skew=40e-12, step=1
     decided = local > freeze + skew + 0.3e-9
     for name, threshold in (("dhi", 0.125 + offset_hi), ("dlo", -0.125 + offset_lo)):
         columns[f"v({name})"] = np.where(decided & (seen > threshold), 1.2, 0.0)
+    columns["v(clkc)"] = np.clip((local - freeze - clock_after) / 20e-12 + 0.5, 0, 1) * 1.2
+    for gate, island in (("gbnp", "ngatep"), ("gbnn", "ngaten"), ("gbpp", "pgatep"), ("gbpn", "pgaten")):
+        columns[f"v({island})"] = np.full_like(time, 0.5)
+        columns[f"v({gate})"] = 0.9 - np.clip((local - freeze) / 40e-12, -0.5, 0.5) * 1.6
+    for comparator, threshold in (("h", 0.125 + offset_hi), ("l", -0.125 + offset_lo)):
+        when = np.full_like(time, freeze + skew + 0.3e-9)
+        if late is not None and comparator == "h":
+            when = np.where(conversion == late[0], when + late[1], when)
+        decision = np.clip((local - when) / 20e-12 + 0.5, 0, 1) * 1.2
+        columns[f"v(set{comparator})"] = np.where(seen > threshold, decision, 0.0)
+        columns[f"v(rst{comparator})"] = np.where(seen > threshold, 0.0, decision)
     names = list(columns)
     rows = np.column_stack([columns[name] for name in names])
     with open(folder / "subadc.txt", "w") as handle:
@@ -304,6 +318,22 @@ def test_subadc_post_splits_offset_and_skew(tmp_path, capsys):
     assert figures["skew_hi_ps"] == pytest.approx(40, abs=10)
     assert figures["skew_lo_ps"] == pytest.approx(40, abs=10)
     assert figures["mdac_slope_shift_mv"] == pytest.approx(slew * 0.2e-9 * 1e3, abs=0.5)
+    assert figures["clkc_after_freeze_ps"] == pytest.approx(30, abs=2)
+    assert figures["decision_slack_ns"] == pytest.approx(7.0 - 6.54, abs=0.005)
+
+
+def test_subadc_post_sees_an_early_clock_and_a_late_decision(tmp_path, capsys):
+    # conversion 0 is the warm-up; the high comparator's rising search follows, 15.5 mV below its
+    # trip to 15.5 mV above in 2 mV steps, and the 40 ps skew moves each level by about 4.7 mV:
+    # conversion 16 is 20 mV past the trip and counts, conversion 3 is 6.8 mV short and does not
+    subadc_record(tmp_path, clock_after=-25e-12, late=(16, 0.3e-9))
+    load_post().main(tmp_path)
+    figures = printed(capsys)
+    assert figures["clkc_after_freeze_ps"] == pytest.approx(-25, abs=2)
+    assert figures["decision_slack_ns"] == pytest.approx(7.0 - 6.84, abs=0.005)
+    subadc_record(tmp_path, late=(3, 0.3e-9))
+    load_post().main(tmp_path)
+    assert printed(capsys)["decision_slack_ns"] == pytest.approx(7.0 - 6.54, abs=0.005)
 
 
 def test_subadc_post_with_an_early_comparator(tmp_path, capsys):
@@ -338,3 +368,49 @@ def test_subadc_post_fails_on_a_damaged_record(tmp_path, damage):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises((KeyError, ValueError)):
         load_post().main(tmp_path)
+
+
+# EDGE TIMES
+
+from krevan import timing  # noqa: E402
+
+
+def test_rising_crossing_interpolates_a_ramp():
+    time = np.linspace(0, 1e-9, 101)
+    ramp = np.clip((time - 0.3e-9) / 0.2e-9, 0, 1) * 1.2
+    assert timing.rising_crossing(time, ramp, 0.6, 0, 1e-9) == pytest.approx(0.4e-9, abs=1e-13)
+    assert timing.rising_crossing(time, ramp, 0.3, 0, 1e-9) == pytest.approx(0.35e-9, abs=1e-13)
+
+
+def test_rising_crossing_ignores_a_falling_edge_and_a_crossing_outside_the_window():
+    time = np.linspace(0, 2e-9, 201)
+    edge = np.where(time < 0.5e-9, 1.2, np.where(time < 1.5e-9, 0.0, 1.2))
+    found = timing.rising_crossing(time, edge, 0.6, 0, 2e-9)
+    assert 1.49e-9 < found < 1.51e-9
+    with pytest.raises(ValueError):
+        timing.rising_crossing(time, edge, 0.6, 0, 1.2e-9)
+
+
+def test_rising_crossing_refuses_garbled_input():
+    with pytest.raises(ValueError):
+        timing.rising_crossing([0, 1e-9], [0.0], 0.5, 0, 1e-9)
+    with pytest.raises(ValueError):
+        timing.rising_crossing([0, 1e-9, 2e-9], [0, 1, 1], 0.5, 3e-9, 4e-9)
+
+
+def test_activity_end_finds_the_last_pulse_in_both_orders():
+    time = np.linspace(0, 1e-9, 1001)
+    current = np.zeros_like(time)
+    current[(time > 0.2e-9) & (time < 0.3e-9)] = 1e-3      # large, early
+    current[(time > 0.6e-9) & (time < 0.62e-9)] = -1e-4    # small, late, negative
+    assert timing.activity_end(time, current, 0, 1e-9) == pytest.approx(0.62e-9, abs=2e-12)
+    current[(time > 0.6e-9) & (time < 0.62e-9)] = -1e-6    # below 2 % of the peak
+    assert timing.activity_end(time, current, 0, 1e-9) == pytest.approx(0.3e-9, abs=2e-12)
+    late_first = current[::-1].copy()
+    assert timing.activity_end(time, late_first, 0, 1e-9) == pytest.approx(0.8e-9, abs=2e-12)
+
+
+def test_activity_end_refuses_a_silent_window():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(ValueError):
+        timing.activity_end(time, np.zeros_like(time), 0, 1e-9)

@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from krevan import wrdata  # noqa: E402
 
 CS_UNITS = 14  # Cs of a side, in unit capacitors
+LOW_BAND = 1e6  # Hz, top of the band printed as its own term
 ROLE_GATES = {
     "xinput": {"ginp", "ginn"},
     "xbias": {"gbnp", "gbnn", "gbpp", "gbpn"},
@@ -103,6 +104,9 @@ for group, density in grouped(powers, groups).items():
     charge = np.trapezoid(np.asarray(density) / omega ** 2 * np.ones_like(frequency), frequency)
     phase1[group] = np.sqrt(charge) / cs
 phase1_total = np.sqrt(np.trapezoid(total / omega ** 2, frequency)) / cs
+# flicker noise below 1 MHz reaches the residue, since nothing auto-zeroes the amplifier
+low = frequency <= LOW_BAND
+phase1_low = np.sqrt(np.trapezoid(total[low] / omega[low] ** 2, frequency[low])) / cs
 
 # PHI2: differential output noise of the closed loop over the residue gain
 frequency, powers, total = device_powers(folder / "phase2.txt")
@@ -117,12 +121,16 @@ phase2 = {}
 for group, density in grouped(powers, groups).items():
     phase2[group] = np.sqrt(np.trapezoid(np.asarray(density) * np.ones_like(frequency), frequency)) / gain
 phase2_total = np.sqrt(np.trapezoid(total, frequency)) / gain
+low = frequency <= LOW_BAND
+phase2_low = np.sqrt(np.trapezoid(total[low], frequency[low])) / gain
 
-print("note: estimate from kT/C plus .noise, 1 MHz to 1 THz, not a periodic noise analysis")
+print("note: estimate from kT/C plus .noise, 10 kHz to 1 THz, not a periodic noise analysis")
 for group, value in phase1.items():
     print(f"phi1_{group}_uv = {value * 1e6:.1f}")
 for group, value in phase2.items():
     print(f"phi2_{group}_uv = {value * 1e6:.1f}")
+print(f"phi1_below_1mhz_uv = {phase1_low * 1e6:.1f}")
+print(f"phi2_below_1mhz_uv = {phase2_low * 1e6:.1f}")
 print(f"phi1_uv = {phase1_total * 1e6:.1f}")
 print(f"phi2_uv = {phase2_total * 1e6:.1f}")
 print(f"noise_gain = {gain:.4f}")
