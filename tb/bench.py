@@ -53,30 +53,38 @@ def stage_plusargs(overrides):
     return [f"+{name}={values[name]}" for name in STAGE_PARAMETERS]
 
 
-def simulate(folder, mode, plusargs):
+def compile_and_run(folder, top, sources, plusargs, defines=()):
     folder.mkdir(parents=True, exist_ok=True)
-    image = folder / "krevan_calib_tb.vvp"
-    sources = [ROOT / "tb" / "krevan_calib_tb.sv", *sorted((ROOT / "rtl").glob("*.sv")),
-               ROOT / "model" / "krevan_stage.sv", *kit_models()]
-    compiled = subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-s", "krevan_calib_tb", "-o", str(image),
-                               *map(str, sources)], capture_output=True, text=True)
-    (folder / "compile.log").write_text(compiled.stdout + compiled.stderr)
+    image = folder / f"{top}.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", *defines, "-s", top, "-o", str(image), *map(str, sources)],
+                              capture_output=True, text=True)
+    (folder / f"{top}.compile.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0:
         sys.stderr.write(compiled.stdout + compiled.stderr)
-        raise SystemExit(f"bench: iverilog failed with exit code {compiled.returncode}")
+        raise SystemExit(f"bench: iverilog failed on {top} with exit code {compiled.returncode}")
 
     start = time.monotonic()
-    run = subprocess.run(["vvp", "-n", str(image), f"+mode={mode}", *plusargs],
-                         capture_output=True, text=True, cwd=folder)
-    (folder / "sim.log").write_text(run.stdout + run.stderr)
+    run = subprocess.run(["vvp", "-n", str(image), *plusargs], capture_output=True, text=True, cwd=folder)
+    (folder / f"{top}.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         sys.stderr.write(run.stdout[-4000:] + run.stderr)
-        raise SystemExit(f"bench: vvp failed with exit code {run.returncode}")
-    print(f"simulation took {time.monotonic() - start:.1f} s")
+        raise SystemExit(f"bench: vvp failed on {top} with exit code {run.returncode}")
+    print(f"{top} took {time.monotonic() - start:.1f} s")
     try:
         return calibration.read_log(run.stdout)
     except ValueError as error:
-        raise SystemExit(f"bench: {error}") from None
+        raise SystemExit(f"bench: {top}: {error}") from None
+
+
+def simulate(folder, mode, plusargs):
+    sources = [ROOT / "tb" / "krevan_calib_tb.sv", ROOT / "rtl" / "krevan_calib.sv",
+               ROOT / "model" / "krevan_stage.sv", *kit_models()]
+    return compile_and_run(folder, "krevan_calib_tb", sources, [f"+mode={mode}", *plusargs], ["-DFUNCTIONAL"])
+
+
+def correction(folder):
+    sources = [ROOT / "tb" / "krevan_correct_tb.sv", ROOT / "rtl" / "krevan_align.sv", ROOT / "rtl" / "krevan_correct.sv"]
+    return compile_and_run(folder, "krevan_correct_tb", sources, [])
 
 
 def show(result):
@@ -85,9 +93,13 @@ def show(result):
 
 
 def logic(folder):
-    result = simulate(folder, "logic", stage_plusargs({}))
-    show(result)
-    print(f"failures = {result['failures']}")
+    results = [simulate(folder, "logic", stage_plusargs({})), correction(folder)]
+    names = [name for result in results for name in result["checks"]]
+    if len(set(names)) != len(names):
+        raise SystemExit("bench: two testbenches print a check of the same name")
+    for result in results:
+        show(result)
+    print(f"failures = {sum(result['failures'] for result in results)}")
 
 
 def calib(folder):
@@ -96,8 +108,11 @@ def calib(folder):
         f"+ramp_start={RAMP_START}", f"+ramp_stop={RAMP_STOP}", f"+sweep_points={SWEEP_POINTS}", f"+dump={dump.name}"]
     result = simulate(folder, "calib", plusargs)
     show(result)
+    failed = [name for name, passed in result["checks"].items() if not passed]
+    if failed or result["failures"]:
+        raise SystemExit(f"bench: check {', '.join(failed)} failed, so no figure is taken")
     if not result["checks"].get("sweep_complete"):
-        raise SystemExit("bench: the sweep did not complete with x_valid high, so no figure is taken")
+        raise SystemExit("bench: the sweep printed no check of its own, so no figure is taken")
 
     codes = result["ramp_codes"]
     if set(codes) != {-1, 0, 1}:

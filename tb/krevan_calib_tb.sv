@@ -40,9 +40,10 @@ module krevan_calib_tb;
   wire dut_dlo = garble ? 1'bx : forced ? forced_word[14] : dlo;
   wire [13:0] dut_code = garble ? 14'bx : forced ? forced_word[13:0] : code;
   wire signed [15:0] dut_ramp_x = garble ? 16'bx : ramp_x;
+  wire dut_cal_ramp = garble ? 1'bx : cal_ramp;
 
   krevan_calib dut (
-    .clk, .rst_n, .cal_ramp, .ramp_x(dut_ramp_x), .dhi(dut_dhi), .dlo(dut_dlo), .code(dut_code),
+    .clk, .rst_n, .cal_ramp(dut_cal_ramp), .ramp_x(dut_ramp_x), .dhi(dut_dhi), .dlo(dut_dlo), .code(dut_code),
     .x_out, .x_valid
   );
 
@@ -422,7 +423,7 @@ module krevan_calib_tb;
 
   task automatic logic_bench();
     int clocks;
-    bit low;
+    bit low, cleared;
 
     pattern_test();
 
@@ -448,12 +449,13 @@ module krevan_calib_tb;
     reference_outputs = code_outputs;
     code_outputs.delete();
 
-    // Reset in operation with unknown data inputs, then no ramp
+    // Reset in operation with unknown data inputs and cal_ramp, then no ramp
     garble = 1'b1;
     valid_seen = 0;
     rst_n = 1'b0;
     @(posedge clk);
     #1 low = x_valid === 1'b0;
+    cleared = x_out === '0;
     idle(3, 0.0);
     rst_n = 1'b1;
     clocks = 0;
@@ -461,10 +463,13 @@ module krevan_calib_tb;
       @(posedge clk);
       #1 if (x_valid !== 1'b0)
         low = 0;
+      if (x_out !== '0)
+        cleared = 0;
       if (clocks++ == 300)
         garble = 1'b0;
     end
-    report("reset_in_operation", low, "x_valid low from the first edge in reset through 2000 clocks without a ramp");
+    report("reset_in_operation", low && cleared,
+           "x_valid low and x_out zero from the first edge in reset through 2000 clocks without a ramp, cal_ramp unknown for 300");
 
     // A second calibration must start from cleared words, not from the first tables
     ramp_done = 0;
