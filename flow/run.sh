@@ -7,6 +7,7 @@ out=$root/build/flow
 cores=${NUM_CORES:-$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)}
 results=$out/results/ihp-sg13g2/krevan_calib/base
 logs=$out/logs/ihp-sg13g2/krevan_calib/base
+reports=$out/reports/ihp-sg13g2/krevan_calib/base
 
 # Yosys's abc hangs where TMPDIR is long.
 export TMPDIR=/tmp
@@ -53,8 +54,18 @@ for corner in slow fast; do
   echo "hold_slack_${corner}_ns = ${hold[$corner]}"
 done
 
-# ROUTING
-violations=$(sed -n 's/.*DRT-0199\] *Number of violations = \([0-9]*\)\..*/\1/p' "$logs/5_2_route.log" | tail -n 1)
+# ROUTING AND ANTENNAS
+# The stock route stops repairing antennas after a few passes and goes on, so the last antenna
+# check's net and pin violations count as route violations.
+python3 flow/violations.py "$logs/5_2_route.log" "$reports/drt_antennas.log" > "$out/violations.txt" \
+  || fail "no violation counts"
+routing=$(sed -n 's/^route_drc_violations = //p' "$out/violations.txt")
+antenna_nets=$(sed -n 's/^antenna_net_violations = //p' "$out/violations.txt")
+antenna_pins=$(sed -n 's/^antenna_pin_violations = //p' "$out/violations.txt")
+violations=$(sed -n 's/^route_violations = //p' "$out/violations.txt")
+number "$routing" "detailed-routing violations"
+number "$antenna_nets" "antenna net violations"
+number "$antenna_pins" "antenna pin violations"
 number "$violations" "route violations"
 
 # FIGURES
@@ -63,4 +74,7 @@ worst() {
 }
 echo "setup_slack_ns = $(worst "${setup[@]}")"
 echo "hold_slack_ns = $(worst "${hold[@]}")"
+echo "route_drc_violations = $routing"
+echo "antenna_net_violations = $antenna_nets"
+echo "antenna_pin_violations = $antenna_pins"
 echo "route_violations = $violations"

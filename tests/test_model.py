@@ -388,3 +388,44 @@ def test_calibration_run_takes_the_tone_it_is_given():
     vin, _, cal, _ = bench.calibration_run(8192, 1e6, 0.005)
     assert np.count_nonzero(cal[-8192:]) == 0
     assert np.max(np.abs(vin[-8192:])) == pytest.approx(0.005, rel=1e-3)
+
+
+# KNOWN ANSWERS OF THE LARGEST ERROR TERMS
+
+def test_model_noise_rms_is_its_parameter(program, tmp_path):
+    # 1 mV rms input-referred at mid-scale: 4000 samples read it within about 2%, a slip of
+    # sqrt(2) or 2 is far outside the 8% allowed
+    record = run_model(program, tmp_path, np.zeros(4000), noise_uv=1000.0)
+    assert np.all(bench.decisions(record) == 0)
+    residues = bench.residue_volts(record["code"]) / MODEL_GAIN
+    assert np.mean(residues) == pytest.approx(0, abs=1e-4)
+    assert np.std(residues) == pytest.approx(1e-3, rel=0.08)
+
+
+def test_model_noise_off_leaves_one_code(program, tmp_path):
+    record = run_model(program, tmp_path, np.full(200, 0.01), noise_uv=0.0)
+    assert np.ptp(record["code"]) == 0
+
+
+@pytest.mark.parametrize("cubic", [-2.0, 2.0])
+def test_model_cubic_term_sign_and_power(program, tmp_path, cubic):
+    vin = np.array([0.03, 0.06, 0.12, -0.03, -0.06, -0.12])
+    record = run_model(program, tmp_path, vin, cubic=cubic)
+    assert bench.decisions(record).tolist() == [0] * 6
+    amplified = MODEL_GAIN * vin
+    bend = bench.residue_volts(record["code"]) - amplified
+    assert bend == pytest.approx(cubic * amplified**3, abs=1e-4)
+    # a cube grows eight times for twice the level and keeps the level's sign
+    assert bend[2] / bend[1] == pytest.approx(8, rel=0.05)
+    assert np.sign(bend[:3]).tolist() == [np.sign(cubic)] * 3
+    assert np.sign(bend[3:]).tolist() == [-np.sign(cubic)] * 3
+
+
+@pytest.mark.parametrize("high, low, expected", [(150.0, -100.0, [0, -1, 1, 0]), (100.0, -150.0, [1, 0, 1, 0])])
+def test_model_unequal_thresholds(program, tmp_path, high, low, expected):
+    # 0.12 and -0.12 V lie between the two thresholds' magnitudes, 0.2 and 0.0 V clear of both
+    vin = np.array([0.12, -0.12, 0.2, 0.0])
+    record = run_model(program, tmp_path, vin, thr_hi_mv=high, thr_lo_mv=low)
+    assert bench.decisions(record).tolist() == expected
+    residues = bench.residue_volts(record["code"])
+    assert residues == pytest.approx(MODEL_GAIN * (vin - np.array(expected) * 0.25), abs=1e-4)
