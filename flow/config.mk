@@ -7,6 +7,9 @@ SRAM_DIR = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_sram
 export DESIGN_NAME = krevan_calib
 export DESIGN_NICKNAME = krevan_calib
 export PLATFORM = ihp-sg13g2
+# The converter's alignment and correction (krevan_align, krevan_correct) stay out of this flow:
+# it already takes 9 to 10 of CI's minutes on 8 cores, mostly detailed routing, and a second
+# block would add to that; both are simulated in the logic bench and synthesise in Yosys.
 export VERILOG_FILES ?= $(ROOT)/rtl/krevan_calib.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DIR)/krevan_calib.sdc
