@@ -58,11 +58,10 @@ module krevan_align (
 
   logic [10:1] aligned_hi, aligned_lo;
 
-  always_comb begin
-    for (int k = 1; k <= 10; k++) begin
-      aligned_hi[k] = line[k][k % 2 == 1 ? (9 - k) / 2 : 5 - k / 2][1];
-      aligned_lo[k] = line[k][k % 2 == 1 ? (9 - k) / 2 : 5 - k / 2][0];
-    end
+  for (genvar k = 1; k <= 10; k++) begin : g_tap
+    localparam int TAP = k % 2 == 1 ? (9 - k) / 2 : 5 - k / 2;
+    assign aligned_hi[k] = line[k][TAP][1];
+    assign aligned_lo[k] = line[k][TAP][0];
   end
 
   // WORD

@@ -43,7 +43,7 @@ module krevan_correct #(
 
   always_ff @(posedge clk) begin
     for (int k = 2; k <= 10; k++) begin
-      unique case ({word_dhi[k], word_dlo[k]})
+      case ({word_dhi[k], word_dlo[k]})
         2'b11: terms[k] <= SUM_BITS'({weight[k], 1'b0});
         2'b00: terms[k] <= -SUM_BITS'({weight[k], 1'b0});
         default: terms[k] <= '0;
