@@ -17,10 +17,11 @@ rphi1e phi1es phi1e 50
 vphi2 phi2s 0 pulse(0 {vdd} 6.975n 50p 50p 4.95n 12.5n)
 rphi2 phi2s phi2 50
 
-* INPUT (differential source vdiff from the deck, 50 ohm a side)
+* INPUT (differential source vdiff from the deck, 50 ohm a side, common mode offset incm)
+.param incm=0
 einp inps vcm_in vdiff 0 0.5
 einn inns vcm_in vdiff 0 -0.5
-vcmin vcm_in 0 {vdd/2}
+vcmin vcm_in 0 {vdd/2 + incm}
 rinp inps vinp 50
 rinn inns vinn 50
 

@@ -16,7 +16,7 @@ PNG = ROOT / "doc/mdac_core_layout.png"
 # SIZES (um)
 UNIT_CAP = 5.6                  # cap_cmim unit edge
 COMPENSATION_CAP = 2.3          # injection compensation cap edge
-AMP_LENGTH = 0.2
+AMP_LENGTH = 0.3             # as spice/classab_amp.spice
 AMP_FINGERS = 6
 AMP_NMOS_FINGER = 4.0           # finger width
 AMP_PMOS_FINGER = 7.0

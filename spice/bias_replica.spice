@@ -5,19 +5,19 @@
 * would track the inverter's fingers badly (55 uA of imbalance in the inverter at tt with the
 * first cut's 3 um fingers).
 .subckt replica_nmos d g s b
-x1 d g m1 b sg13_lv_nmos w=4u l=0.2u ng=1    ; one finger of the inverter NMOS
-x2 m1 g m2 b sg13_lv_nmos w=4u l=0.2u ng=1
-x3 m2 g m3 b sg13_lv_nmos w=4u l=0.2u ng=1
-x4 m3 g m4 b sg13_lv_nmos w=4u l=0.2u ng=1
-x5 m4 g s b sg13_lv_nmos w=4u l=0.2u ng=1
+x1 d g m1 b sg13_lv_nmos w=4u l=0.3u ng=1    ; one finger of the inverter NMOS
+x2 m1 g m2 b sg13_lv_nmos w=4u l=0.3u ng=1
+x3 m2 g m3 b sg13_lv_nmos w=4u l=0.3u ng=1
+x4 m3 g m4 b sg13_lv_nmos w=4u l=0.3u ng=1
+x5 m4 g s b sg13_lv_nmos w=4u l=0.3u ng=1
 .ends replica_nmos
 
 .subckt replica_pmos d g s b
-x1 d g m1 b sg13_lv_pmos w=7u l=0.2u ng=1    ; one finger of the inverter PMOS
-x2 m1 g m2 b sg13_lv_pmos w=7u l=0.2u ng=1
-x3 m2 g m3 b sg13_lv_pmos w=7u l=0.2u ng=1
-x4 m3 g m4 b sg13_lv_pmos w=7u l=0.2u ng=1
-x5 m4 g s b sg13_lv_pmos w=7u l=0.2u ng=1
+x1 d g m1 b sg13_lv_pmos w=7u l=0.3u ng=1    ; one finger of the inverter PMOS
+x2 m1 g m2 b sg13_lv_pmos w=7u l=0.3u ng=1
+x3 m2 g m3 b sg13_lv_pmos w=7u l=0.3u ng=1
+x4 m3 g m4 b sg13_lv_pmos w=7u l=0.3u ng=1
+x5 m4 g s b sg13_lv_pmos w=7u l=0.3u ng=1
 .ends replica_pmos
 
 * sense and feed are the two ends of the servo loop, tied together in bias_replica

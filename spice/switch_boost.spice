@@ -18,8 +18,8 @@ xbottom bottom hold vss vss sg13_lv_nmos w=8u l=0.13u ng=4        ; carries the 
 * The bottom plate is released late, so that it stays on vss while the gate charges
 xholdup hold en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xholddown hold en vss vss sg13_lv_nmos w=0.3u l=0.6u ng=1         ; slow fall
-* The rising en kicks hold above vdd through the pair's overlap; 4 fF halves the kick
-xholdcap hold vss cparasitic c=4f
+* The rising en kicks hold above vdd through the pair's overlap; about 4 fF halves the kick
+xholdcap hold vss cap_cmim w=1.6u l=1.6u
 
 * boost path
 xinput a gate bottom vss sg13_lv_nmos w=2u l=0.13u ng=1       ; bottom plate follows a within 20 ps
