@@ -3,6 +3,11 @@ Krevan scaled common mode, quarter scale: output common mode with the input comm
 .include ../spice/bias_replica.spice
 .include scaled_ports.spice
 
+* BIAS
+* The chain's lines come from a replica at the bench's 10 uA, as stage 1's would serve them
+ibias vdd ibias 10u
+xbias ibias vcm vbn vbp vdd 0 bias_replica
+
 .param window=0.06
 
 * INPUT
@@ -23,7 +28,7 @@ xnext voutp voutn nextp nextn nexthi nextlo vrefp vrefn vcm vbn vbp phi2 phi2e p
 
 * The stage's servo starts near its level for the low edge, so the first half needs no settling
 * time; the second half shows the servo settling from it
-.ic v(xdut.vbpk)=0.56 v(xnext.vbpk)=0.62
+.ic v(xdut.vbpk)=0.555 v(xnext.vbpk)=0.60
 
 .control
 set num_threads=1

@@ -9,10 +9,6 @@ rrefp vrefps vrefp 10
 vrefnsrc vrefns 0 {vdd/2-0.125}
 rrefn vrefns vrefn 10
 
-* The chain's bias lines come from one replica at the bench's 10 uA, as stage 1's would
-ibias vdd ibias 10u
-xbias ibias vcm vbn vbp vdd 0 bias_replica
-
 * CLOCKS (50 ps edges, 50 ohm drivers, 50% points at the plan's times)
 * Every clock starts high for 0.1 ns, so that all gate islands of both stage kinds have a DC
 * path at the operating point; conversion 0 is a warm-up and is not read.

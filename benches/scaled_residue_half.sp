@@ -3,6 +3,11 @@ Krevan scaled residue, half scale: static staircase over the three sub-ranges, l
 .include ../spice/bias_replica.spice
 .include scaled_ports.spice
 
+* BIAS
+* The chain's lines come from a replica at the bench's 10 uA, as stage 1's would serve them
+ibias vdd ibias 10u
+xbias ibias vcm vbn vbp vdd 0 bias_replica
+
 * INPUT STAIRCASE
 * The stage runs as stage 2 on phi2, phi2e, phi1: it samples at 11.90 ns and amplifies in the next
 * period's phi1. Each level is changed after the input switches open, so conversion k holds its
@@ -22,7 +27,7 @@ xnext voutp voutn nextp nextn nexthi nextlo vrefp vrefn vcm vbn vbp phi1 phi1e p
 
 * The servos start near the level that they reach at vcm in (scaled_cm_half), so that this short
 * deck needs no settling time
-.ic v(xdut.vbpk)=0.62 v(xnext.vbpk)=0.62
+.ic v(xdut.vbpk)=0.60 v(xnext.vbpk)=0.60
 
 .control
 set num_threads=1

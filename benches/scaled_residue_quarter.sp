@@ -3,6 +3,11 @@ Krevan scaled residue, quarter scale: static staircase over the three sub-ranges
 .include ../spice/bias_replica.spice
 .include scaled_ports.spice
 
+* BIAS
+* The chain's lines come from a replica at the bench's 10 uA, as stage 1's would serve them
+ibias vdd ibias 10u
+xbias ibias vcm vbn vbp vdd 0 bias_replica
+
 * INPUT STAIRCASE
 * As in the residue bench: two levels a sub-range, one a conversion, each changed after the
 * input switches open; conversion 0 is a warm-up. The stage runs as stage 3 on phi1, phi1e, phi2.
@@ -22,7 +27,7 @@ xnext voutp voutn nextp nextn nexthi nextlo vrefp vrefn vcm vbn vbp phi2 phi2e p
 
 * The servos start near the level that they reach at vcm in (scaled_cm_quarter), so that this
 * short deck needs no settling time
-.ic v(xdut.vbpk)=0.62 v(xnext.vbpk)=0.62
+.ic v(xdut.vbpk)=0.60 v(xnext.vbpk)=0.60
 
 .control
 set num_threads=1

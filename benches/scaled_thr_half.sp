@@ -15,8 +15,9 @@ einp inps vcm_in lev 0 0.5
 einn inns vcm_in lev 0 -0.5
 rinp inps vinp 50
 rinn inns vinn 50
-ibiasfirst vdd ibiasfirst 10u
-xfirst vinp vinn firstp firstn firsthi firstlo vrefp vrefn vcm ibiasfirst phi1 phi1e phi2 vdd 0 krevan_stage
+* its replica biases stage 2 through vbn and vbp, as in the converter
+ibias vdd ibias 10u
+xfirst vinp vinn firstp firstn firsthi firstlo vrefp vrefn vcm ibias vbn vbp phi1 phi1e phi2 vdd 0 krevan_stage
 
 * STAGE 2
 * Its output is left unloaded: the thresholds are read on its plates, before it amplifies

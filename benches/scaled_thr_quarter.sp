@@ -3,6 +3,11 @@ Krevan scaled thresholds, quarter scale: sub-ADC thresholds of stage 3 behind a 
 .include ../spice/bias_replica.spice
 .include scaled_ports.spice
 
+* BIAS
+* The chain's lines come from a replica at the bench's 10 uA, as stage 1's would serve them
+ibias vdd ibias 10u
+xbias ibias vcm vbn vbp vdd 0 bias_replica
+
 * Stage 2 runs on its own references, vcm and input common mode, all moved by edge * 60 mV, so
 * that stage 3's plates sit at the edge of its window
 .param edge=-1

@@ -6,7 +6,7 @@
 * window their far plates sit on vcm, so the node stands for out - vcm exactly. The servo
 * integrates it onto vbpk, the level that the PMOS islands sample: a higher vbpk leaves the PMOS
 * weaker in the next amplification and lowers the output. The islands take only charge from
-* vbpk, so the servo runs at about 7 uA. The decap sits on vbp, so vbpk starts on the replica's
+* vbpk, so the servo runs at about 14 uA. The decap sits on vbp, so vbpk starts on the replica's
 * level at power-up and follows it through supply steps.
 .subckt cm_servo voutp voutn vcm vbn vbp vbpk trk trkb amp vdd vss
 
@@ -29,13 +29,13 @@ xsensen sense facen cap_cmim w=2.6u l=2.6u
 xreset vcm sense trk trkb vdd vss tgate wn=0.3u wp=0.6u ngn=1 ngp=1
 
 * OTA
-xtail tail vbn vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1    ; about 7 uA at vbn
+xtail tail vbn vss vss sg13_lv_nmos w=1u l=0.5u ng=1      ; about 14 uA at vbn
 xinp mirror sense tail vss sg13_lv_nmos w=1u l=0.5u ng=1  ; weak inversion, about 25 uS
 xinm vbpk vcm tail vss sg13_lv_nmos w=1u l=0.5u ng=1      ; matched to xinp
 xload mirror mirror vdd vdd sg13_lv_pmos w=1u l=1u ng=1   ; long L for mirror matching and output resistance
 xout vbpk mirror vdd vdd sg13_lv_pmos w=1u l=1u ng=1      ; matched to xload
 
 * DECAP
-xhold vbpk vbp cap_cmim w=8.9u l=8.9u   ; 0.12 pF
+xdecap vbpk vbp cap_cmim w=11u l=11u   ; 0.18 pF
 
 .ends cm_servo

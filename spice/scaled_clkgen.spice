@@ -16,24 +16,25 @@ xc1b c1a c1b vdd vss clock_inverter wn=0.6u wp=1.8u
 xc1c c1b tb vdd vss clock_inverter wn=1.5u wp=3.75u      ; enb of the reset boosters and the four compensation caps, about 25 fF
 
 * ISLANDS
-xt2a trke t2a vdd vss clock_inverter wn=0.3u wp=0.75u
-xt2b t2a t2b vdd vss clock_inverter wn=0.5u wp=1.25u
-xt2c t2b t2c vdd vss clock_inverter wn=0.9u wp=2.25u
-xt2d t2c te vdd vss clock_inverter wn=1.6u wp=4u         ; en of the four gate-bias boosters, about 28 fF
-xc2a trke c2a vdd vss clock_inverter wn=0.3u wp=0.75u
-xc2b c2a c2b vdd vss clock_inverter wn=0.8u wp=2u
+* Sizes as in clkgen, whose sampling chains start at twice the others' widths for an early freeze
+xt2a trke t2a vdd vss clock_inverter wn=0.6u wp=1.5u
+xt2b t2a t2b vdd vss clock_inverter wn=1u wp=2.5u
+xt2c t2b t2c vdd vss clock_inverter wn=1.8u wp=4.5u
+xt2d t2c te vdd vss clock_inverter wn=2.4u wp=6u         ; en of the four gate-bias boosters, about 28 fF and the wire
+xc2a trke c2a vdd vss clock_inverter wn=0.6u wp=1.5u
+xc2b c2a c2b vdd vss clock_inverter wn=1.6u wp=4u
 xc2c c2b teb vdd vss clock_inverter wn=3.5u wp=8.75u     ; sampling edge: enb of the four gate-bias boosters
 
 * COMPARATOR CLOCK
-* As in clkgen it branches off early, so that the decision lands 30 to 100 ps after the islands
-* freeze and no kick reaches the sample. It also falls when the plate reset starts: the
+* As in clkgen it follows teb through two small gates, so the comparators' tail edge kicks the
+* plates just after the islands freeze. It also falls when the plate reset starts: the
 * comparators' reset edge kicks the floating reference nodes by about 100 mV, and that kick must
 * land while prst still holds them.
-xc2jn1 c2j c2a c2jn vss sg13_lv_nmos w=0.6u l=0.13u ng=1   ; NAND of not trke and not prst, series pair at twice the minimum
-xc2jn2 c2jn prstb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-xc2jp1 c2j c2a vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1
-xc2jp2 c2j prstb vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1
-xc2k c2j clkc vdd vss clock_inverter wn=2u wp=5u         ; two comparator clock inputs, about 25 fF
+xc2jn1 c2j teb c2jn vss sg13_lv_nmos w=2u l=0.13u ng=1    ; NAND of teb and not prst, series pair at twice clkgen's 1 um
+xc2jn2 c2jn prstb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xc2jp1 c2j teb vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1
+xc2jp2 c2j prstb vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1
+xc2k c2j clkc vdd vss clock_inverter wn=3u wp=7.5u        ; two comparator clock inputs and the wire, about 35 fF
 
 * INPUT SWITCHES
 * Two stages behind the island chains, so the input switches open about 50 ps after the islands

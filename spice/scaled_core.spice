@@ -61,10 +61,10 @@ xcfpn2 pgaten voutn cap_cmim w={unit} l={unit}
 xcfpn3 pgaten voutn cap_cmim w={unit} l={unit}
 
 * AMPLIFIERS
-xampnp voutp ngatep vss vss sg13_lv_nmos w={24u*scale} l=0.2u ng={fingers}   ; stage 1's density: 86 uA at 1/4
-xampnn voutn ngaten vss vss sg13_lv_nmos w={24u*scale} l=0.2u ng={fingers}
-xamppp voutp pgatep vdd vdd sg13_lv_pmos w={42u*scale} l=0.2u ng={fingers}   ; 1.75 times the NMOS, as in stage 1
-xamppn voutn pgaten vdd vdd sg13_lv_pmos w={42u*scale} l=0.2u ng={fingers}
+xampnp voutp ngatep vss vss sg13_lv_nmos w={24u*scale} l=0.3u ng={fingers}   ; classab_amp's length, so the replica sets stage 1's density
+xampnn voutn ngaten vss vss sg13_lv_nmos w={24u*scale} l=0.3u ng={fingers}
+xamppp voutp pgatep vdd vdd sg13_lv_pmos w={42u*scale} l=0.3u ng={fingers}   ; 1.75 times the NMOS, as in stage 1
+xamppn voutn pgaten vdd vdd sg13_lv_pmos w={42u*scale} l=0.3u ng={fingers}
 
 * GATE BIAS SWITCHES
 * bootstrapped NMOS as in stage 1; R C of the island stays near 40 to 50 ps, since both scale
