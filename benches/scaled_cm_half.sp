@@ -12,12 +12,14 @@ xbias ibias vcm vbn vbp vdd 0 bias_replica
 
 * INPUT
 * Levels in all three sub-ranges, one a conversion, with the input common mode at vcm - window
-* for conversions 0 to 5 and at vcm + window from conversion 6 on; each change lands after the
+* for conversions 0 to 7 and at vcm + window for conversions 8 to 15; each change lands after the
 * input switches open, which for this even stage is after 12.3 ns in the period. The stage runs as stage 2, loaded by a quarter stage (stage 3).
-vdiff vdiff 0 pwl(0n 0 1n -0.3 24.8n -0.3 24.85n 0.1 37.3n 0.1 37.35n 0.35 49.8n 0.35 49.85n -0.3
-+ 62.3n -0.3 62.35n 0.1 74.8n 0.1 74.85n 0.35 87.3n 0.35 87.35n -0.3 99.8n -0.3 99.85n 0.1 112.3n 0.1
-+ 112.35n 0.35 124.8n 0.35 124.85n -0.3 137.3n -0.3 137.35n 0.1 149.8n 0.1 149.85n 0.35)
-vcmin vcm_in 0 pwl(0n {vdd/2-window} 74.8n {vdd/2-window} 74.85n {vdd/2+window})
+vdiff vdiff 0 pwl(0n 0 1n -0.3 12.3n -0.3 12.35n 0.1 24.8n 0.1 24.85n 0.35 37.3n 0.35
++ 37.35n -0.3 49.8n -0.3 49.85n 0.1 62.3n 0.1 62.35n 0.35 74.8n 0.35 74.85n -0.3 87.3n -0.3
++ 87.35n 0.1 99.8n 0.1 99.85n 0.35 112.3n 0.35 112.35n -0.3 124.8n -0.3 124.85n 0.1 137.3n 0.1
++ 137.35n 0.35 149.8n 0.35 149.85n -0.3 162.3n -0.3 162.35n 0.1 174.8n 0.1 174.85n 0.35
++ 187.3n 0.35 187.35n -0.3)
+vcmin vcm_in 0 pwl(0n {vdd/2-window} 99.8n {vdd/2-window} 99.85n {vdd/2+window})
 einp inps vcm_in vdiff 0 0.5
 einn inns vcm_in vdiff 0 -0.5
 rinp inps vinp 50
@@ -28,14 +30,14 @@ xnext voutp voutn nextp nextn nexthi nextlo vrefp vrefn vcm vbn vbp phi1 phi1e p
 
 * The stage's servo starts near its level for the low edge, so the first half needs no settling
 * time; the second half shows the servo settling from it
-.ic v(xdut.vbpk)=0.555 v(xnext.vbpk)=0.60
+.ic v(xdut.vbpk)=0.505 v(xnext.vbpk)=0.60
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vinp vinn voutp voutn xdut.vbpk vdd
-tran 100p 156n
+tran 100p 206.5n
 let incm = (v(vinp) + v(vinn))/2
 let voutcm = (v(voutp) + v(voutn))/2
 let vbpk = v(xdut.vbpk)

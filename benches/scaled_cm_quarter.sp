@@ -12,12 +12,13 @@ xbias ibias vcm vbn vbp vdd 0 bias_replica
 
 * INPUT
 * Levels in all three sub-ranges, one a conversion, with the input common mode at vcm - window
-* for conversions 0 to 5 and at vcm + window from conversion 6 on; each change lands after the
+* for conversions 0 to 7 and at vcm + window for conversions 8 to 15; each change lands after the
 * input switches open. The stage runs as stage 3, loaded by a quarter stage on the swapped phases.
 vdiff vdiff 0 pwl(0n 0 1n -0.3 19n -0.3 19.05n 0.1 31.5n 0.1 31.55n 0.35 44n 0.35 44.05n -0.3
-+ 56.5n -0.3 56.55n 0.1 69n 0.1 69.05n 0.35 81.5n 0.35 81.55n -0.3 94n -0.3 94.05n 0.1 106.5n 0.1
-+ 106.55n 0.35 119n 0.35 119.05n -0.3 131.5n -0.3 131.55n 0.1 144n 0.1 144.05n 0.35)
-vcmin vcm_in 0 pwl(0n {vdd/2-window} 69n {vdd/2-window} 69.05n {vdd/2+window})
++ 56.5n -0.3 56.55n 0.1 69n 0.1 69.05n 0.35 81.5n 0.35 81.55n -0.3 94n -0.3 94.05n 0.1
++ 106.5n 0.1 106.55n 0.35 119n 0.35 119.05n -0.3 131.5n -0.3 131.55n 0.1 144n 0.1 144.05n 0.35
++ 156.5n 0.35 156.55n -0.3 169n -0.3 169.05n 0.1 181.5n 0.1 181.55n 0.35 194n 0.35 194.05n -0.3)
+vcmin vcm_in 0 pwl(0n {vdd/2-window} 94n {vdd/2-window} 94.05n {vdd/2+window})
 einp inps vcm_in vdiff 0 0.5
 einn inns vcm_in vdiff 0 -0.5
 rinp inps vinp 50
@@ -28,14 +29,14 @@ xnext voutp voutn nextp nextn nexthi nextlo vrefp vrefn vcm vbn vbp phi2 phi2e p
 
 * The stage's servo starts near its level for the low edge, so the first half needs no settling
 * time; the second half shows the servo settling from it
-.ic v(xdut.vbpk)=0.555 v(xnext.vbpk)=0.60
+.ic v(xdut.vbpk)=0.545 v(xnext.vbpk)=0.60
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vinp vinn voutp voutn xdut.vbpk vdd
-tran 100p 150n
+tran 100p 200n
 let incm = (v(vinp) + v(vinn))/2
 let voutcm = (v(voutp) + v(voutn))/2
 let vbpk = v(xdut.vbpk)

@@ -31,7 +31,9 @@ xmdac vinp vinn platep platen voutp voutn ngatep ngaten pgatep pgaten vbn vbpk v
 + ginp ginn gbnp gbnn gbpp gbpn grstp grstn tb vdd vss scaled_core scale={scale}
 
 * COMMON MODE
-xservo voutp voutn vcm vbn vbp vbpk t tb p2 vdd vss cm_servo
+* The servo's current sets its loop gain: at 14 uA the quarter stage rang for four conversions
+* and the half stage overshot by 10 mV, so they take about 6 and 10 uA
+xservo voutp voutn vcm vbn vbp vbpk t tb p2 vdd vss cm_servo tail={scale > 0.3 ? 0.7u : 0.4u}
 
 * SUB-ADC
 * The comparators read the plates against references that ride on the plates' common mode

@@ -10,8 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from krevan import wrdata  # noqa: E402
 
 PERIOD = 12.5e-9
-FIRST = range(0, 6)     # input common mode at the low edge
-SECOND = range(6, 12)   # at the high edge
+FIRST = range(0, 8)     # input common mode at the low edge
+SECOND = range(8, 16)   # at the high edge
 SETTLED = 2             # conversions averaged at the end of each half
 
 # residue read and sampling instant from the start of a conversion's period
@@ -31,10 +31,11 @@ def at(name, conversions, offset):
     return np.interp(np.array(conversions) * PERIOD + offset, time, run[name])
 
 
-mid = at("supply", range(12), residue) / 2
-out = at("voutcm", range(12), residue) - mid
-vin = at("incm", range(12), sample) - mid
-for k in range(12):
+count = SECOND[-1] + 1
+mid = at("supply", range(count), residue) / 2
+out = at("voutcm", range(count), residue) - mid
+vin = at("incm", range(count), sample) - mid
+for k in range(count):
     print(f"conversion {k}: input common mode {vin[k] * 1e3:+.1f} mV, output {out[k] * 1e3:+.1f} mV, "
           f"vbpk {at('vbpk', [k], sample)[0] * 1e3:.1f} mV")
 
