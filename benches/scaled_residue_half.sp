@@ -27,7 +27,7 @@ xnext voutp voutn nextp nextn nexthi nextlo vrefp vrefn vcm vbn vbp phi1 phi1e p
 
 * The servos start near the level that they reach at vcm in (scaled_cm_half), so that this short
 * deck needs no settling time
-.ic v(xdut.vbpk)=0.60 v(xnext.vbpk)=0.60
+.ic v(xdut.vbpk)=0.625 v(xnext.vbpk)=0.625
 
 .control
 set num_threads=1
