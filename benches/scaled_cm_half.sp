@@ -31,6 +31,19 @@ xnext voutp voutn nextp nextn nexthi nextlo vrefp vrefn vcm vbn vbp phi1 phi1e p
 * The stage's servo starts near its level for the low edge, so the first half needs no settling
 * time; the second half shows the servo settling from it
 .ic v(xdut.vbpk)=0.505 v(xnext.vbpk)=0.60
++ v(xdut.xservo.held)=0.6 v(xdut.xservo.dheld)=0.6 v(xnext.xservo.held)=0.6 v(xnext.xservo.dheld)=0.6
+
+* The odd stage's boosters start charged, as after a precharge phase: it tracks from t = 0, and
+* with its reset switch off in that first phase the servo took the stray output for an error and
+* swung the output common mode by 80 mV over the next four conversions.
+.ic v(xnext.xboostinp.top)=1.8 v(xnext.xboostinp.bottom)=0.6
++ v(xnext.xboostinn.top)=1.8 v(xnext.xboostinn.bottom)=0.6
++ v(xnext.xboostbnp.top)=1.8 v(xnext.xboostbnp.bottom)=0.6
++ v(xnext.xboostbnn.top)=1.8 v(xnext.xboostbnn.bottom)=0.6
++ v(xnext.xboostbpp.top)=1.8 v(xnext.xboostbpp.bottom)=0.6
++ v(xnext.xboostbpn.top)=1.8 v(xnext.xboostbpn.bottom)=0.6
++ v(xnext.xboostrstp.top)=1.8 v(xnext.xboostrstp.bottom)=0.6
++ v(xnext.xboostrstn.top)=1.8 v(xnext.xboostrstn.bottom)=0.6
 
 .control
 set num_threads=1

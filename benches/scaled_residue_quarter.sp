@@ -28,6 +28,19 @@ xnext voutp voutn nextp nextn nexthi nextlo vrefp vrefn vcm vbn vbp phi2 phi2e p
 * The servos start near the level that they reach at vcm in (scaled_cm_quarter), so that this
 * short deck needs no settling time
 .ic v(xdut.vbpk)=0.625 v(xnext.vbpk)=0.625
++ v(xdut.xservo.held)=0.6 v(xdut.xservo.dheld)=0.6 v(xnext.xservo.held)=0.6 v(xnext.xservo.dheld)=0.6
+
+* The odd stage's boosters start charged, as after a precharge phase: it tracks from t = 0, and
+* with its reset switch off in that first phase the servo took the stray output for an error and
+* swung the output common mode by 80 mV over the next four conversions.
+.ic v(xdut.xboostinp.top)=1.8 v(xdut.xboostinp.bottom)=0.6
++ v(xdut.xboostinn.top)=1.8 v(xdut.xboostinn.bottom)=0.6
++ v(xdut.xboostbnp.top)=1.8 v(xdut.xboostbnp.bottom)=0.6
++ v(xdut.xboostbnn.top)=1.8 v(xdut.xboostbnn.bottom)=0.6
++ v(xdut.xboostbpp.top)=1.8 v(xdut.xboostbpp.bottom)=0.6
++ v(xdut.xboostbpn.top)=1.8 v(xdut.xboostbpn.bottom)=0.6
++ v(xdut.xboostrstp.top)=1.8 v(xdut.xboostrstp.bottom)=0.6
++ v(xdut.xboostrstn.top)=1.8 v(xdut.xboostrstn.bottom)=0.6
 
 .control
 set num_threads=1

@@ -22,7 +22,7 @@ xfirst vinp vinn firstp firstn firsthi firstlo vrefp vrefn vcm ibias vbn vbp phi
 * STAGE 2
 * Its output is left unloaded: the thresholds are read on its plates, before it amplifies
 xdut firstp firstn voutp voutn dhi dlo vrefp vrefn vcm vbn vbp phi2 phi2e phi1 vdddut 0 scaled_stage scale=0.5
-.ic v(xdut.vbpk)=0.62
+.ic v(xdut.vbpk)=0.60 v(xdut.xservo.held)=0.6 v(xdut.xservo.dheld)=0.6
 
 .control
 set num_threads=1

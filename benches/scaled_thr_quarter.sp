@@ -33,7 +33,20 @@ xsecond vinp vinn secondp secondn secondhi secondlo vrefpsecond vrefnsecond vcms
 * STAGE 3
 * Its output is left unloaded: the thresholds are read on its plates, before it amplifies
 xdut secondp secondn voutp voutn dhi dlo vrefp vrefn vcm vbn vbp phi1 phi1e phi2 vdddut 0 scaled_stage scale=0.25
-.ic v(xsecond.vbpk)=0.62 v(xdut.vbpk)=0.62
+.ic v(xsecond.vbpk)=0.62 v(xdut.vbpk)=0.60
++ v(xsecond.xservo.held)=0.6 v(xsecond.xservo.dheld)=0.6 v(xdut.xservo.held)=0.6 v(xdut.xservo.dheld)=0.6
+
+* The odd stage's boosters start charged, as after a precharge phase: it tracks from t = 0, and
+* with its reset switch off in that first phase the servo took the stray output for an error and
+* swung the output common mode by 80 mV over the next four conversions.
+.ic v(xdut.xboostinp.top)=1.8 v(xdut.xboostinp.bottom)=0.6
++ v(xdut.xboostinn.top)=1.8 v(xdut.xboostinn.bottom)=0.6
++ v(xdut.xboostbnp.top)=1.8 v(xdut.xboostbnp.bottom)=0.6
++ v(xdut.xboostbnn.top)=1.8 v(xdut.xboostbnn.bottom)=0.6
++ v(xdut.xboostbpp.top)=1.8 v(xdut.xboostbpp.bottom)=0.6
++ v(xdut.xboostbpn.top)=1.8 v(xdut.xboostbpn.bottom)=0.6
++ v(xdut.xboostrstp.top)=1.8 v(xdut.xboostrstp.bottom)=0.6
++ v(xdut.xboostrstn.top)=1.8 v(xdut.xboostrstn.bottom)=0.6
 
 .control
 set num_threads=1
