@@ -82,3 +82,15 @@ $(SWEEP_PARAMETERS): | layout
 
 flow:
 	flow/run.sh
+
+# COMMON MODE AND GAIN MARGIN RECORDS (outside CI)
+.PHONY: common_mode crossed_mismatch
+
+# the stage's residue with the converter's input common mode at vcm +/- 30 mV
+common_mode: deps layout
+	signoff sim $(CONFIG) residue --corner tt,ss_hot,ff_cold --samples 0 --at incm=-0.03,0.03 \
+		-j $(CORES) --out build/common_mode
+
+# 30 mismatch samples of the residue at the hot, low-supply fast crossing
+crossed_mismatch: deps layout
+	signoff sim benches/crossed.toml residue --corner ff_hot_low --samples 30 -j $(CORES) --out build/crossed_mismatch

@@ -43,12 +43,24 @@ xboost vinp vinn vcm ginp ginn gbnp gbnn gbpp gbpn grstp grstn p1 p1b p1e p1eb v
 xdut vinp vinn platep platen voutp voutn ngatep ngaten pgatep pgaten vbn vbn vbp vbp vcm
 + ginp ginn gbnp gbnn gbpp gbpn grstp grstn p1b vdd 0 mdac_core
 
+* PLAIN TRANSMISSION GATE FOR COMPARISON
+* A second core samples through a plain TG of the bootstrapped switch's on-resistance at
+* mid-scale (about 50 ohm: 5.1 kOhm um of TG at 0.6 V at tt, so 100 um NMOS and 200 um PMOS), its
+* own input switches held off. Its HD3 shows why the stage samples through bootstrapped NMOS.
+rtgsourcep sourcep tginp 25
+rtgsourcen sourcen tginn 25
+xboosttg tginp tginn vcm tgoffp tgoffn tgbnp tgbnn tgbpp tgbpn tgrstp tgrstn p1 p1b p1e p1eb vdd 0 switch_boost
+xtgp tginp tgplatep p1 p1b vdd 0 tgate wn=100u wp=200u ngn=20 ngp=40
+xtgn tginn tgplaten p1 p1b vdd 0 tgate wn=100u wp=200u ngn=20 ngp=40
+xduttg tginp tginn tgplatep tgplaten tgoutp tgoutn tgngatep tgngaten tgpgatep tgpgaten vbn vbn vbp vbp vcm
++ 0 0 tgbnp tgbnn tgbpp tgbpn tgrstp tgrstn p1b vdd 0 mdac_core
+
 .control
 set num_threads=1
-save v(platep) v(platen)
+save v(platep) v(platen) v(tgplatep) v(tgplaten)
 tran 25p 312.5n 0 200p
 set wr_singlescale
 set wr_vecnames
-wrdata switch.txt v(platep) v(platen)
+wrdata switch.txt v(platep) v(platen) v(tgplatep) v(tgplaten)
 .endc
 .end

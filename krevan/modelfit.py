@@ -36,7 +36,8 @@ def settling_tau(time, value, start, stop, final=(0.8, 1.0), band=(0.3, 0.003)):
 
     The final value is the mean over the last part of the window (final, as shares of it). The
     fit is a straight line through log |final - value| where that error lies within band
-    (shares of the step), so the first edge and the noise floor are left out.
+    (shares of the step), so the first edge and the noise floor are left out. After an overshoot
+    the fit starts at the overshoot's peak.
     """
     time, value = _finite(time, value)
     if stop > time[-1] or start < time[0] or stop <= start:
@@ -56,11 +57,16 @@ def settling_tau(time, value, start, stop, final=(0.8, 1.0), band=(0.3, 0.003)):
     if below.size == 0:
         raise ValueError("the output never comes within the band of its final value")
     begin = below[0]
-    done = np.flatnonzero(error[begin:] < band[1])
+    # An overshoot passes through zero error; the tail's decay is fitted from its peak on
+    crossed = np.flatnonzero(error[begin:] <= -band[1])
+    if crossed.size:
+        after = begin + crossed[0]
+        begin = after + int(np.argmax(np.abs(error[after:])))
+    done = np.flatnonzero(np.abs(error[begin:]) < band[1])
     end = begin + (done[0] if done.size else error.size - begin)
     if end - begin < 5:
         raise ValueError("too few points between the band's edges to fit a time constant")
-    slope, _ = np.polyfit(time[inside][begin:end], np.log(error[begin:end]), 1)
+    slope, _ = np.polyfit(time[inside][begin:end], np.log(np.abs(error[begin:end])), 1)
     if slope >= 0:
         raise ValueError("the error does not decay")
     return -1.0 / slope, target

@@ -55,6 +55,16 @@ def test_settling_tau_of_a_falling_step():
     assert fitted == pytest.approx(0.5e-9, rel=0.01)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settling_tau_after_an_overshoot(sign):
+    # a fast edge overshoots by a quarter of the step, then the error decays with 0.8 ns
+    time = np.arange(0, 15e-9, 10e-12)
+    value = 0.037 * (1 - np.exp(-time / 0.05e-9) - 0.25 * (np.exp(-time / 0.8e-9) - np.exp(-time / 0.05e-9)))
+    fitted, final = modelfit.settling_tau(time, sign * value, 0, 14.9e-9)
+    assert fitted == pytest.approx(0.8e-9, rel=0.02)
+    assert final == pytest.approx(sign * 0.037, rel=1e-3)
+
+
 @pytest.mark.parametrize("damage", ["truncated", "flat", "nan"])
 def test_settling_tau_refuses_a_damaged_record(damage):
     time, value = step_record()

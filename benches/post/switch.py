@@ -16,16 +16,25 @@ LENGTH = 24
 
 data = wrdata.read(os.path.join(os.environ["SIGNOFF_DIR"], "switch.txt"))
 time = data["time"]
-plate = data["v(platep)"] - data["v(platen)"]
 
 # skip the first period, where the source starts
 instants = INSTANT + PERIOD * (1 + np.arange(LENGTH))
 if instants[-1] > time[-1]:
     sys.exit(f"the run ends at {time[-1]:.4g} s, before the last sampling instant")
-record = np.interp(instants, time, plate)
 
-result = spectrum.tone(record, CYCLES, LENGTH)
+
+def tone(positive, negative):
+    return spectrum.tone(np.interp(instants, time, data[positive] - data[negative]), CYCLES, LENGTH)
+
+
+result = tone("v(platep)", "v(platen)")
 print(f"hd3_dbc = {result['hd3_dbc']:.2f}")
 print(f"hd2_dbc = {result['hd2_dbc']:.2f}")
 print(f"sndr_db = {result['sndr_db']:.2f}")
 print(f"amplitude_v = {result['amplitude']:.4f}")
+
+# the switch bench's comparison network; the model's own switch deck leaves it out
+if "--with-tg" in sys.argv:
+    plain = tone("v(tgplatep)", "v(tgplaten)")
+    print(f"tg_hd3_dbc = {plain['hd3_dbc']:.2f}")
+    print(f"tg_amplitude_v = {plain['amplitude']:.4f}")
