@@ -1,47 +1,81 @@
 # Krevan
 
 Krevan is a 1.5-bit, 80 MS/s front-end pipeline stage for the receive channels of a wearable
-ultrasound patch chip, in IHP SG13G2 at 1.2 V. Its residue amplifier is a pseudo-differential
-class-AB inverter whose NMOS and PMOS gates take their bias through switches during sampling, so
-the usual level-shift capacitors are gone. Cs and Cf are split in halves, and each side closes one
-loop through each gate. The residue is corrected by a foreground digital calibration, and the
-target is a calibrated SNDR of 56 dB within 1.2 mW. The topology follows the thesis "A Low-Power
-Class-AB Residue Amplifier for a 12bit 500MS/sec Pipeline ADC with Digital Calibration" (TU Delft,
-2012), chapters 3 and 4.
+ultrasound patch chip, in IHP SG13G2 at 1.2 V, and the 12-bit class pipeline converter that it
+fronts. The stage's residue amplifier is a pseudo-differential class-AB inverter whose NMOS and
+PMOS gates take their bias through switches during sampling, so the usual level-shift capacitors
+are gone. Cs and Cf are split in halves, and each side closes one loop through each gate. The
+residue is corrected by a foreground digital calibration, and the stage's target is a calibrated
+SNDR of 56 dB within 1.2 mW. The topology follows the thesis "A Low-Power Class-AB Residue
+Amplifier for a 12bit 500MS/sec Pipeline ADC with Digital Calibration" (TU Delft, 2012), chapters
+3 to 5.
 
-Every block is hand-written transistor-level SPICE (sg13_lv MOS and cap_cmim). The MDAC core is
-drawn by script, DRC and LVS clean, and every bench that uses it simulates its extracted netlist
-(capacitance only). The other blocks are simulated as schematics. A real-number SystemVerilog
-model of the stage takes its parameters from block simulations at each corner, and the foreground
-calibration (SystemVerilog, one SRAM macro) runs behind it in Icarus and through the kit's stock
-OpenROAD flow. The datasheet is `doc/datasheet.md`.
+Behind the stage, a second stage at half scale, eight quarter-scale stages (3 to 10) and a 3-bit
+flash form a 10-bit back end at transistor level, so that the stage is proven in a real pipeline.
+Every stage from 2 on holds its output common mode with a slow servo onto its PMOS gate-bias level,
+refers its comparator thresholds to its own plates' common mode, resets its plates to vcm before it
+tracks and isolates them before the previous stage lets go. Even stages run on swapped phases. A
+digital alignment and a weighted correction (`rtl/krevan_align.sv`, `rtl/krevan_correct.sv`) turn
+the decisions into the back-end word that the calibration takes.
+
+Every block is hand-written transistor-level SPICE (sg13_lv MOS and cap_cmim). The stage's MDAC
+core is drawn by script, DRC and LVS clean, and every bench that uses it simulates its extracted
+netlist (capacitance only). The other blocks are simulated as schematics. A real-number
+SystemVerilog model of the stage takes its parameters from block simulations at each corner, and
+the foreground calibration (SystemVerilog, one SRAM macro) runs behind it in Icarus and through the
+kit's stock OpenROAD flow. The datasheet is `doc/datasheet.md`.
+
+The specification asks for transmission-gate sampling switches. Here every sampling switch is a
+bootstrapped NMOS, because a plain transmission gate's on-resistance swings about tenfold over the
+input range: the `switch` bench samples through a plain TG of the bootstrapped switch's mid-scale
+on-resistance into the same network beside the real one, and reads its HD3 (`tg_hd3_dbc`, under
+Results) against the bootstrapped switch's (`hd3_dbc`).
 
 ## Block diagram
+The stage:
 ```
- vinp,vinn ─┬─► mdac_core ─────────────────────────────► voutp,voutn ──► next-stage load (bench:
-            │   input switches, split Cs/Cf, class-AB  ▲                 a copy of Cs per side, held
-            │   inverters, gate-bias and reset         │ vbn,vbp         at the next stage's previous
-            │   switches (drawn)                       │                 sub-DAC level in phi1)
+ vinp,vinn ─┬─► mdac_core ─────────────────────────────► voutp,voutn ──► next stage (bench: a copy
+            │   input switches, split Cs/Cf, class-AB  ▲                 of its whole input side,
+            │   inverters, gate-bias and reset         │ vbn,vbp         plates reset to vcm)
+            │   switches (drawn)                       │
             │      ▲ boosted switch gates               │
             └─► switch_boost ◄── p1, p1e                │
        platep,platen │ ▲ (Cs input plates)             │
                      ▼ │                               │
-  strongarm x2 ──► subdac (decode, 3-level          bias_replica ◄── ibias (10 uA), vcm
-  (+/-125 mV)  dhi,dlo   reference switches)
-       ▲ clkc            ▲ p2
+  strongarm x2 ──► subdac (decode of the return-    bias_replica ◄── ibias (10 uA), vcm
+  (+/-125 mV) set,rst    to-zero decisions, 3-level        │ vbn, vbp to every stage
+       ▲ clkc            reference switches) ▲ p2          ▼
   clkgen ◄── phi1, phi1e, phi2 (bench clocks); buffers, complements, comparator clock
+```
+
+The converter (`spice/krevan_converter.spice`):
+```
+ vin ─► stage 1 ─► stage 2 ─► stage 3 ─► ... ─► stage 10 ─► flash (3 b, 7 comparators)
+        krevan_    scaled_     scaled_           scaled_
+        stage      stage 1/2   stage 1/4         stage 1/4
+        phi1,2     phi2,1      phi1,2            phi2,1
+          │ D1        │ D2        │ D3              │ D10       │ F
+          ▼           ▼           ▼                 ▼           ▼
+        krevan_align: half-period delays, one word a conversion
+          ▼
+        krevan_correct: x_be = sum w_k D_k + w_f F (weights as inputs)
+          ▼
+        krevan_calib: stage 1's inverse tables ─► x_out
 ```
 
 | block | file | content |
 |---|---|---|
 | mdac_core | `spice/mdac_core.spice`, drawn by `layout/mdac_core.py` | bootstrapped input switch devices, split array with its dummy ring (`capsplit`), two inverters (`classab_amp`), gate-bias and output-reset switch devices (`spice/tgate.spice`), injection compensation; every switch gate, gate island and gate-bias terminal is a port |
 | switch_boost | `spice/switch_boost.spice` | the eight gate boosters of the core's switches |
-| strongarm | `spice/strongarm.spice` | StrongARM comparator with a reduced reference pair, NOR latch |
-| subdac | `spice/subdac.spice` | decode of dhi and dlo, reference switches of both plates |
-| bias_replica | `spice/bias_replica.spice` | replica inverter held at vcm by a servo, vbn and vbp decoupling |
+| strongarm | `spice/strongarm.spice` | StrongARM comparator with a reduced reference pair, return-to-zero decision and NOR latch |
+| subdac | `spice/subdac.spice` | decode of the return-to-zero decisions, plate reset, reference switches of both plates, scaled for the later stages |
+| bias_replica | `spice/bias_replica.spice` | replica inverter held at vcm by a servo, vbn and vbp decoupling for the whole chain |
 | clkgen | `spice/clkgen.spice` | clock buffers and complements, comparator clock |
 | baseline_ls | `spice/baseline_ls.spice` | the level-shift-capacitor MDAC at equal current with the same switches (baseline, schematic only) |
-| krevan_stage | `spice/krevan_stage.spice` | the top level |
+| krevan_stage | `spice/krevan_stage.spice` | the stage's top level |
+| scaled_stage | `spice/scaled_stage.spice` and the blocks it includes | stages 2 to 10 at a scale of 1/2 or 1/4 |
+| flash | `spice/flash.spice` | the 3-bit flash after stage 10 |
+| krevan_converter | `spice/krevan_converter.spice` | the converter's top level |
 
 ![MDAC core layout](doc/mdac_core_layout.png)
 
