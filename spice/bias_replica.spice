@@ -25,8 +25,8 @@ x5 m4 g s b sg13_lv_pmos w=7u l=0.2u ng=1
 
 * NMOS BIAS
 xdiode ibias ibias vss vss replica_nmos
-xfilter ibias vbn vss rppd w=0.5u l=5u            ; 2.7 kOhm, with the decap a 30 MHz low-pass on the bench current's noise
-xcn vbn vss cap_cmim w=36.5u l=36.5u               ; 2 pF, against the kick of two 120 fF gates
+xfilter ibias vbn vss rppd w=0.5u l=5u            ; 2.7 kOhm, with the decap an 8 MHz low-pass on the bench current's noise
+xcn vbn vss cap_cmim w=68.5u l=68.5u               ; 7 pF: the chain's islands are 3.5 times stage 1's, same kick as 2 pF on stage 1 alone
 
 * REPLICA INVERTER
 xrepn sense vbn vss vss replica_nmos
@@ -36,15 +36,28 @@ xrepp sense servo vdd vdd replica_pmos
 xrload sense vcm vss rhigh w=0.5u l=20u           ; 64 kOhm
 
 * SERVO
-xtail tail vbn vss vss sg13_lv_nmos w=0.5u l=0.6u ng=1    ; 6 uA, slews the vbp decap at 3 V/us in start-up
-xinp mirror feed tail vss sg13_lv_nmos w=4u l=0.5u ng=1   ; weak inversion, so the tail keeps 0.19 V at ss_cold
-xinm servo vcm tail vss sg13_lv_nmos w=4u l=0.5u ng=1   ; matched to xinp
-xload mirror mirror vdd vdd sg13_lv_pmos w=1u l=1u ng=1   ; 1/1 um: long L for mirror matching and output resistance at 6 uA
-xout servo mirror vdd vdd sg13_lv_pmos w=1u l=1u ng=1   ; matched to xload
+* Every servo device and the decap are 3.5 times the single stage's, so the crossover and the
+* zero stay where they were and the vbp decap still slews at 3 V/us in start-up
+xtail tail vbn vss vss sg13_lv_nmos w=1.75u l=0.6u ng=1    ; 21 uA
+xinp mirror feed tail vss sg13_lv_nmos w=14u l=0.5u ng=2   ; weak inversion, so the tail keeps 0.19 V at ss_cold
+xinm servo vcm tail vss sg13_lv_nmos w=14u l=0.5u ng=2   ; matched to xinp
+xload mirror mirror vdd vdd sg13_lv_pmos w=3.5u l=1u ng=1   ; long L for mirror matching and output resistance
+xout servo mirror vdd vdd sg13_lv_pmos w=3.5u l=1u ng=1   ; matched to xload
 
 * PMOS BIAS
-xzero servo vbp vdd rppd w=0.5u l=2u              ; 1.2 kOhm, zero at 65 MHz for phase at crossover
-xcp vbp vdd cap_cmim w=36.5u l=36.5u               ; 2 pF to vdd, so vsg holds through supply steps
+xzero servo vbp vdd rppd w=1.75u l=2u             ; 340 Ohm, zero at 65 MHz with the 7 pF for phase at crossover
+xcp vbp vdd cap_cmim w=68.5u l=68.5u               ; 7 pF to vdd, so vsg holds through supply steps
+
+* START-UP
+* The bench current alone charges vbn's 7 pF and the chain's islands (about 11 pF) in 0.5 us, and
+* the servo's tail waits for vbn, so the lines took 0.93 us to settle at tt. While vbn is below
+* its level, xassist charges it with about 30 uA. xsense is the replica NMOS, so vbn passes its
+* trip about 60 mV below the level at every corner, and xassist is off once the lines are up.
+xsense startsense vbn vss vss replica_nmos
+xpull startsense vss vdd vdd sg13_lv_pmos w=0.3u l=5u ng=1     ; about 1.6 uA, a sixth of xsense's current at the level
+xstartn startgate startsense vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xstartp startgate startsense vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xassist vbn startgate vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1  ; 30 uA: vbn rises 3 mV/ns, so it passes the trip by little
 .ends bias_core
 
 .subckt bias_replica ibias vcm vbn vbp vdd vss
