@@ -25,8 +25,8 @@ xcompensate island comp cap_cmim w=2.3u l=2.3u m={scale}
 
 * Both sides' islands on a line are alike here, so each pair is one switch of twice the scale
 .subckt stageload vbn vbp vcm en enb comp vdd vss scale=1
-xn vbn vcm en enb comp vdd vss islandswitch cgg=48f scale={2*scale}   ; NMOS gates of the 24 um finger arrays
-xp vbp vcm en enb comp vdd vss islandswitch cgg=81f scale={2*scale}   ; PMOS gates of the 42 um finger arrays
+xn vbn vcm en enb comp vdd vss islandswitch cgg=75f scale={2*scale}   ; NMOS gates of the 24/0.3 um finger arrays
+xp vbp vcm en enb comp vdd vss islandswitch cgg=120f scale={2*scale}  ; PMOS gates of the 42/0.3 um finger arrays
 .ends stageload
 
 * The same load with each switch gate held at a DC level, for the loop gain
@@ -37,8 +37,8 @@ cgate island vss {cgg*scale}
 .ends heldswitch
 
 .subckt heldload vbn vbp gate vss scale=1
-xn vbn gate vss heldswitch cgg=48f scale={2*scale}
-xp vbp gate vss heldswitch cgg=81f scale={2*scale}
+xn vbn gate vss heldswitch cgg=75f scale={2*scale}
+xp vbp gate vss heldswitch cgg=120f scale={2*scale}
 .ends heldload
 
 * LOOP COPY
@@ -69,8 +69,8 @@ rramp vdd_r ibias_r 10meg
 xpower ibias_r vcm_r vbn_r vbp_r vdd_r 0 bias_replica
 
 * clocks as in the converter: 50 ps edges, 50% points at the converter's times
-vphi1e unit1e 0 pulse(0 1 0.225n 50p 50p 5.725n 12.5n)
-vphi1b unit1b 0 pulse(1 0 0.225n 50p 50p 5.975n 12.5n)
+vphi1e unit1e 0 pulse(0 1 0.225n 50p 50p 5.7n 12.5n)
+vphi1b unit1b 0 pulse(1 0 0.225n 50p 50p 5.95n 12.5n)
 vphi2e unit2e 0 pulse(0 1 6.975n 50p 50p 4.85n 12.5n)
 vphi2b unit2b 0 pulse(1 0 6.975n 50p 50p 4.95n 12.5n)
 bp1e p1e 0 v = v(vdd_r)*v(unit1e)
@@ -168,8 +168,9 @@ echo "pm_deg = $&pm"
 
 * POWER-UP
 * Settled once vbn and vbp, sampled at both sampling instants, stay within 5 mV (about 1 %) of
-* the levels they hold at the end of the run
-tran 0.5n 1.5u
+* the levels they hold at the end of the run. Those levels count only if they moved less than
+* 1 mV over the last 200 ns; otherwise the start-up is given as the whole run.
+tran 1n 1.2u
 let final_n1 = heldn1[length(heldn1) - 1]
 let final_n2 = heldn2[length(heldn2) - 1]
 let final_p1 = heldp1[length(heldp1) - 1]
@@ -182,7 +183,16 @@ meas tran settle_n1 when error_n1=5m cross=last
 meas tran settle_n2 when error_n2=5m cross=last
 meas tran settle_p1 when error_p1=5m cross=last
 meas tran settle_p2 when error_p2=5m cross=last
+meas tran late_n1 find error_n1 at=1u
+meas tran late_n2 find error_n2 at=1u
+meas tran late_p1 find error_p1 at=1u
+meas tran late_p2 find error_p2 at=1u
+let drift = max(max(late_n1, late_n2), max(late_p1, late_p2))*1e3
+echo "drift_mv = $&drift"
 let startup = max(max(settle_n1, settle_n2), max(settle_p1, settle_p2))*1e9
+if drift gt 1
+  let startup = 1200
+end
 echo "startup_ns = $&startup"
 
 * clocked lines against the operating point, and their kick over the last conversion
@@ -190,10 +200,10 @@ let shift_n = (final_n1 - op1.vbn_target)*1e3
 let shift_p = (final_p1 - op1.vbp_target)*1e3
 echo "clocked_shift_n_mv = $&shift_n"
 echo "clocked_shift_p_mv = $&shift_p"
-meas tran top_n max v(vbn_r) from=1.4875u to=1.5u
-meas tran bottom_n min v(vbn_r) from=1.4875u to=1.5u
-meas tran top_p max v(vbp_r) from=1.4875u to=1.5u
-meas tran bottom_p min v(vbp_r) from=1.4875u to=1.5u
+meas tran top_n max v(vbn_r) from=1.1875u to=1.2u
+meas tran bottom_n min v(vbn_r) from=1.1875u to=1.2u
+meas tran top_p max v(vbp_r) from=1.1875u to=1.2u
+meas tran bottom_p min v(vbp_r) from=1.1875u to=1.2u
 let kick_n = (top_n - bottom_n)*1e3
 let kick_p = (top_p - bottom_p)*1e3
 echo "kick_n_mv = $&kick_n"

@@ -1,5 +1,4 @@
 * SUPPLY, REFERENCES, BIAS
-.param incm=0
 vdd vdd 0 {vdd}
 vcmsrc vcms 0 {vdd/2}
 rcm vcms vcm 10
@@ -10,8 +9,8 @@ rrefn vrefns vrefn 10
 ibias vdd ibias 10u
 
 * CLOCKS (50 ps edges, 50 ohm drivers, 50% points at the converter's times)
-* phi1 and phi1e start high, and phi2e starts high and falls at 25 ps, so that the operating point has
-* the islands of odd and even stages held. The even stages' first sample is a warm-up.
+* phi1 and phi1e start high, and phi2e starts high and falls at 25 ps, so that the operating
+* point has the islands of odd and even stages held. The even stages' first sample is a warm-up.
 vphi1 phi1s 0 pulse({vdd} 0 6.225n 50p 50p 6.45n 12.5n)
 rphi1 phi1s phi1 50
 vphi1e phi1es 0 pulse({vdd} 0 5.975n 50p 50p 6.70n 12.5n)
@@ -22,9 +21,10 @@ vphi2e phi2es phi2ep pulse(0 {vdd} 6.975n 50p 50p 4.85n 12.5n)
 vphi2einit phi2ep 0 pwl(0 {vdd} 50p 0)
 rphi2e phi2es phi2e 50
 
-* INPUT (differential source vdiff from the deck, 50 ohm a side, common mode vcm + incm)
+* INPUT (differential source vdiff from the deck, 50 ohm a side, common mode offset incm)
+.param incm=0
 einp inps vcm_in vdiff 0 0.5
 einn inns vcm_in vdiff 0 -0.5
-vcmin vcm_in 0 {vdd/2+incm}
+vcmin vcm_in 0 {vdd/2 + incm}
 rinp inps vinp 50
 rinn inns vinn 50

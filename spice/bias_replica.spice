@@ -51,13 +51,17 @@ xcp vbp vdd cap_cmim w=68.5u l=68.5u               ; 7 pF to vdd, so vsg holds t
 * START-UP
 * The bench current alone charges vbn's 7 pF and the chain's islands (about 11 pF) in 0.5 us, and
 * the servo's tail waits for vbn, so the lines took 0.93 us to settle at tt. While vbn is below
-* its level, xassist charges it with about 30 uA. xsense is the replica NMOS, so vbn passes its
-* trip about 60 mV below the level at every corner, and xassist is off once the lines are up.
-xsense startsense vbn vss vss replica_nmos
-xpull startsense vss vdd vdd sg13_lv_pmos w=0.3u l=5u ng=1     ; about 1.6 uA, a sixth of xsense's current at the level
+* its trip, xassist charges it with about 50 uA and vbp is held at vcm, within 0.1 V of its level
+* at every corner. The sense is two replica NMOS in series against a resistor, so the trip
+* follows vbn's level: 49, 66, 66 and 27 mV below it at tt, ss_hot, ss_cold and ff_cold.
+xsense1 startsense vbn sensemid vss replica_nmos
+xsense2 sensemid vbn vss vss replica_nmos
+xpull vdd startsense vss rhigh w=0.5u l=70u                    ; 220 kOhm, about 3 uA at the trip
 xstartn startgate startsense vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xstartp startgate startsense vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xassist vbn startgate vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1  ; 30 uA: vbn rises 3 mV/ns, so it passes the trip by little
+xassist vbn startgate vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1    ; 50 uA: vbn rises 5 mV/ns, so it passes the trip by little
+xholdn vbp startsense vcm vss sg13_lv_nmos w=4u l=0.13u ng=1   ; sinks the vbp decap's 40 uA while the supply ramps
+xholdp vbp startgate vcm vdd sg13_lv_pmos w=8u l=0.13u ng=2
 .ends bias_core
 
 .subckt bias_replica ibias vcm vbn vbp vdd vss

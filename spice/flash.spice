@@ -5,8 +5,9 @@
 * turns on, divides the input against the output's own capacitance. Seven strongarm input pairs
 * (3.2/0.5 um, about 24 fF of channel each) on stage 10's output of about 85 fF moved the +/-125 mV
 * trips to +/-288 mV at tt, with the input common mode falling 150 mV in the decision.
-* The pairs here have a sixth of that gate area. Each comparator is a StrongARM whose trip is its
-* reference pair's share of the input pair's gm times the reference step.
+* The pairs here have a quarter of that gate area, and the flash loads stage 10 with a fixed
+* capacitor besides. Each comparator is a StrongARM whose trip is its reference pair's share of the
+* input pair's gm times the reference step.
 .subckt flashcomparator inp inn refp refn clk out vdd vss wref=1u
 
 * TAIL
@@ -16,7 +17,7 @@ xtail tail clk vss vss sg13_lv_nmos w=3u l=0.13u ng=2     ; half strongarm's, fo
 * x takes inp and refn, y takes inn and refp
 xin1 x inp tail vss sg13_lv_nmos w=2u l=0.2u ng=1        ; WL 0.4 um2: 8.7 mV pair sigma, 4 fF of gate
 xin2 y inn tail vss sg13_lv_nmos w=2u l=0.2u ng=1        ; matched to xin1
-xref1 x refn tail vss sg13_lv_nmos w={wref} l=0.2u ng=1  ; trip about wref/2u of the reference step
+xref1 x refn tail vss sg13_lv_nmos w={wref} l=0.2u ng=1  ; width per threshold, below
 xref2 y refp tail vss sg13_lv_nmos w={wref} l=0.2u ng=1  ; matched to xref1
 
 * REGENERATION
@@ -75,13 +76,16 @@ xwinp inp vss cparasitic c=10f                           ; estimate, input route
 xwinn inn vss cparasitic c=10f                           ; estimate
 
 * COMPARATORS
-* Below zero the references are swapped, so that fk is high when the input is above threshold k
-x1 inp inn vrefn vrefp clk f1 vdd vss flashcomparator wref=2.46u    ; -375 mV
-x2 inp inn vrefn vrefp clk f2 vdd vss flashcomparator wref=1.66u    ; -250 mV
-x3 inp inn vrefn vrefp clk f3 vdd vss flashcomparator wref=0.88u    ; -125 mV
-x4 inp inn vcm vcm clk f4 vdd vss flashcomparator wref=1u         ; 0 mV, the reference pair carries common-mode current alone
-x5 inp inn vrefp vrefn clk f5 vdd vss flashcomparator wref=0.88u    ; +125 mV
-x6 inp inn vrefp vrefn clk f6 vdd vss flashcomparator wref=1.66u    ; +250 mV
-x7 inp inn vrefp vrefn clk f7 vdd vss flashcomparator wref=2.46u    ; +375 mV
+* Below zero the references are swapped, so that fk is high when the input is above threshold k.
+* Each wref is set by the static trip at tt on the flash bench's source: the trips lie 1.14 to 1.22
+* times wref/2 um of the 250 mV step; the channel charge, which takes about 6 % of the input in
+* the decision, is part of that.
+x1 inp inn vrefn vrefp clk f1 vdd vss flashcomparator wref=2.46u  ; -375 mV
+x2 inp inn vrefn vrefp clk f2 vdd vss flashcomparator wref=1.66u  ; -250 mV
+x3 inp inn vrefn vrefp clk f3 vdd vss flashcomparator wref=0.88u  ; -125 mV
+x4 inp inn vcm vcm clk f4 vdd vss flashcomparator wref=1u       ; 0 mV, reference pair on vcm alone
+x5 inp inn vrefp vrefn clk f5 vdd vss flashcomparator wref=0.88u  ; +125 mV
+x6 inp inn vrefp vrefn clk f6 vdd vss flashcomparator wref=1.66u  ; +250 mV
+x7 inp inn vrefp vrefn clk f7 vdd vss flashcomparator wref=2.46u  ; +375 mV
 
 .ends flash

@@ -49,9 +49,20 @@ def conversions(columns):
     return sampled, slope, decisions, kick
 
 
+def power(columns):
+    """Mean supply power after the warm-up, W."""
+    time = columns["time"]
+    chosen = time >= PERIOD
+    if np.count_nonzero(chosen) < 2:
+        raise ValueError("the record holds no conversion after the warm-up")
+    drawn = -columns["i(vdd)"][chosen] * columns["v(vdd)"][chosen]
+    return np.trapezoid(drawn, time[chosen]) / (time[chosen][-1] - time[chosen][0])
+
+
 def main(folder):
     columns = wrdata.read(Path(folder) / "flash.txt")
     sampled, slope, decisions, kick = conversions(columns)
+    print(f"power_uw = {1e6 * power(columns):.2f}")
     if np.any(slope == 0):
         raise ValueError("a conversion has no input slope at its sampling instant")
     print(f"conversions = {sampled.size}")
