@@ -26,7 +26,7 @@ x5 m4 g s b sg13_lv_pmos w=7u l=0.3u ng=1
 * NMOS BIAS
 xdiode ibias ibias vss vss replica_nmos
 xfilter ibias vbn vss rppd w=0.5u l=5u            ; 2.7 kOhm, with the decap an 8 MHz low-pass on the bench current's noise
-xcn vbn vss cap_cmim w=68.5u l=68.5u               ; 7 pF: the chain's islands are 3.5 times stage 1's, same kick as 2 pF on stage 1 alone
+xcn vbn vss cap_cmim w=68.5u l=68.5u               ; 7 pF for the chain's islands, 3.5 times stage 1's: 12 mV of kick peak to peak at tt
 
 * REPLICA INVERTER
 xrepn sense vbn vss vss replica_nmos
@@ -36,8 +36,9 @@ xrepp sense servo vdd vdd replica_pmos
 xrload sense vcm vss rhigh w=0.5u l=20u           ; 64 kOhm
 
 * SERVO
-* Every servo device and the decap are 3.5 times the single stage's, so the crossover and the
-* zero stay where they were and the vbp decap still slews at 3 V/us in start-up
+* Every servo device and the decap are 3.5 times the single stage's, so the zero stays where it
+* was and the vbp decap still slews at 3 V/us in start-up; with the chain's load the crossover is
+* 16 MHz at tt
 xtail tail vbn vss vss sg13_lv_nmos w=1.75u l=0.6u ng=1    ; 21 uA
 xinp mirror feed tail vss sg13_lv_nmos w=14u l=0.5u ng=2   ; weak inversion, so the tail keeps 0.19 V at ss_cold
 xinm servo vcm tail vss sg13_lv_nmos w=14u l=0.5u ng=2   ; matched to xinp
@@ -46,13 +47,13 @@ xout servo mirror vdd vdd sg13_lv_pmos w=3.5u l=1u ng=1   ; matched to xload
 
 * PMOS BIAS
 xzero servo vbp vdd rppd w=1.75u l=2u             ; 340 Ohm, zero at 65 MHz with the 7 pF for phase at crossover
-xcp vbp vdd cap_cmim w=68.5u l=68.5u               ; 7 pF to vdd, so vsg holds through supply steps
+xcp vbp vdd cap_cmim w=68.5u l=68.5u               ; 7 pF to vdd, so vsg holds through supply steps; 13 mV of kick at tt
 
 * START-UP
 * The bench current alone charges vbn's 7 pF and the chain's islands (about 11 pF) in 0.5 us, and
 * the servo's tail waits for vbn, so the lines took 0.93 us to settle at tt. While vbn is below
-* its trip, xassist charges it with about 50 uA and vbp is held at vcm, within 0.1 V of its level
-* at every corner. The sense is two replica NMOS in series against a resistor, so the trip
+* its trip, xassist charges it with about 50 uA and vbp is held at vcm, within about 0.1 V of its
+* level at every corner. The sense is two replica NMOS in series against a resistor, so the trip
 * follows vbn's level: 49, 66, 66 and 27 mV below it at tt, ss_hot, ss_cold and ff_cold.
 xsense1 startsense vbn sensemid vss replica_nmos
 xsense2 sensemid vbn vss vss replica_nmos
