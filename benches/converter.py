@@ -2,7 +2,6 @@
 """Converter bench: stage gains of each scale, then static levels through the whole converter."""
 
 import os
-import re
 import subprocess
 import sys
 import time
@@ -17,9 +16,11 @@ from model import decks  # noqa: E402
 
 STAGE1_DECK = "benches/residue.sp"
 STAGE1_POST = "benches/post/residue.py"
-SCALED_DECK = "benches/scaled_residue.sp"
+SCALED_POST = "benches/post/scaled_residue.py"
 CONVERTER_DECK = "benches/converter.sp"
-SCALES = {"half": 0.5, "quarter": 0.25}
+# each scale's residue deck and the phases it runs on there
+SCALED_DECKS = {"half": ("benches/scaled_residue_half.sp", "even"),
+                "quarter": ("benches/scaled_residue_quarter.sp", "odd")}
 
 # TIMING
 PERIOD = 12.5e-9
@@ -85,22 +86,6 @@ def converter_deck(levels, header, netlist, deck=CONVERTER_DECK):
     return "\n".join(lines) + "\n"
 
 
-SCALE_PARAMETER = re.compile(r"^\.param\b.*\bscale\s*=", re.IGNORECASE)
-
-
-def with_scale(text, scale):
-    """Deck text with its parameter scale set, replacing the deck's own value if it has one."""
-    lines = text.splitlines()
-    found = [i for i, line in enumerate(lines) if SCALE_PARAMETER.match(line.strip())]
-    if len(found) > 1:
-        raise ValueError("the scaled deck sets scale more than once")
-    if found:
-        lines[found[0]] = re.sub(r"\bscale\s*=\s*[^\s]+", f"scale={scale}", lines[found[0]], flags=re.IGNORECASE)
-    else:
-        lines.insert(1, f".param scale={scale}")
-    return "\n".join(lines) + "\n"
-
-
 # STAGE GAINS
 
 def stage1_gain(folder, header, netlist, times):
@@ -112,12 +97,13 @@ def stage1_gain(folder, header, netlist, times):
     return figures["gain"]
 
 
-def scaled_gain(folder, header, netlist, times, name, scale):
-    text = with_scale(decks.assemble(SCALED_DECK, header, netlist), scale)
-    log, times[name] = decks.run(folder, f"scaled_{name}", text)
-    figures = decks.printed(log)
+def scaled_gain(folder, header, netlist, times, name):
+    deck, phases = SCALED_DECKS[name]
+    text = decks.assemble(deck, header, netlist)
+    _, times[name] = decks.run(folder, f"scaled_{name}", text, outputs=["scaled_residue.txt"])
+    figures = decks.post(SCALED_POST, folder, [phases])
     if "gain" not in figures:
-        raise decks.SimulationError(f"{SCALED_DECK} at scale {scale} printed no gain")
+        raise decks.SimulationError(f"{SCALED_POST} printed no gain for {deck}")
     return figures["gain"]
 
 
@@ -193,8 +179,8 @@ def main():
     # GAIN OF EACH SCALE
     gains = {"stage1": stage1_gain(folder, header, netlist, times)}
     say("gain_stage1", gains["stage1"])
-    for name, scale in SCALES.items():
-        gains[name] = scaled_gain(folder, header, netlist, times, name, scale)
+    for name in SCALED_DECKS:
+        gains[name] = scaled_gain(folder, header, netlist, times, name)
         say(f"gain_{name}", gains[name])
     stage_gains = reconstruct.stage_gains(gains["stage1"], gains["half"], gains["quarter"])
 

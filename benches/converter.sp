@@ -10,6 +10,52 @@ vdiff vdiff 0 0
 xconv vinp vinn d1h d1l d2h d2l d3h d3l d4h d4l d5h d5l d6h d6l d7h d7l d8h d8l d9h d9l d10h d10l
 + f1 f2 f3 f4 f5 f6 f7 vrefp vrefn vcm ibias phi1 phi1e phi2 phi2e vdd 0 krevan_converter
 
+* STARTING STATE
+* Each common-mode servo starts near its level for vcm in, so that the short run needs no settling
+* time, and the odd scaled stages' boosters start charged, as after a precharge phase: they track
+* from t = 0 with their reset switches off in that first phase.
+.ic v(xconv.x2.vbpk)=0.625 v(xconv.x2.xservo.held)=0.6 v(xconv.x2.xservo.dheld)=0.6
++ v(xconv.x3.vbpk)=0.625 v(xconv.x3.xservo.held)=0.6 v(xconv.x3.xservo.dheld)=0.6
++ v(xconv.x4.vbpk)=0.625 v(xconv.x4.xservo.held)=0.6 v(xconv.x4.xservo.dheld)=0.6
++ v(xconv.x5.vbpk)=0.625 v(xconv.x5.xservo.held)=0.6 v(xconv.x5.xservo.dheld)=0.6
++ v(xconv.x6.vbpk)=0.625 v(xconv.x6.xservo.held)=0.6 v(xconv.x6.xservo.dheld)=0.6
++ v(xconv.x7.vbpk)=0.625 v(xconv.x7.xservo.held)=0.6 v(xconv.x7.xservo.dheld)=0.6
++ v(xconv.x8.vbpk)=0.625 v(xconv.x8.xservo.held)=0.6 v(xconv.x8.xservo.dheld)=0.6
++ v(xconv.x9.vbpk)=0.625 v(xconv.x9.xservo.held)=0.6 v(xconv.x9.xservo.dheld)=0.6
++ v(xconv.x10.vbpk)=0.625 v(xconv.x10.xservo.held)=0.6 v(xconv.x10.xservo.dheld)=0.6
+.ic v(xconv.x3.xboostinp.top)=1.8 v(xconv.x3.xboostinp.bottom)=0.6
++ v(xconv.x3.xboostinn.top)=1.8 v(xconv.x3.xboostinn.bottom)=0.6
++ v(xconv.x3.xboostbnp.top)=1.8 v(xconv.x3.xboostbnp.bottom)=0.6
++ v(xconv.x3.xboostbnn.top)=1.8 v(xconv.x3.xboostbnn.bottom)=0.6
++ v(xconv.x3.xboostbpp.top)=1.8 v(xconv.x3.xboostbpp.bottom)=0.6
++ v(xconv.x3.xboostbpn.top)=1.8 v(xconv.x3.xboostbpn.bottom)=0.6
++ v(xconv.x3.xboostrstp.top)=1.8 v(xconv.x3.xboostrstp.bottom)=0.6
++ v(xconv.x3.xboostrstn.top)=1.8 v(xconv.x3.xboostrstn.bottom)=0.6
++ v(xconv.x5.xboostinp.top)=1.8 v(xconv.x5.xboostinp.bottom)=0.6
++ v(xconv.x5.xboostinn.top)=1.8 v(xconv.x5.xboostinn.bottom)=0.6
++ v(xconv.x5.xboostbnp.top)=1.8 v(xconv.x5.xboostbnp.bottom)=0.6
++ v(xconv.x5.xboostbnn.top)=1.8 v(xconv.x5.xboostbnn.bottom)=0.6
++ v(xconv.x5.xboostbpp.top)=1.8 v(xconv.x5.xboostbpp.bottom)=0.6
++ v(xconv.x5.xboostbpn.top)=1.8 v(xconv.x5.xboostbpn.bottom)=0.6
++ v(xconv.x5.xboostrstp.top)=1.8 v(xconv.x5.xboostrstp.bottom)=0.6
++ v(xconv.x5.xboostrstn.top)=1.8 v(xconv.x5.xboostrstn.bottom)=0.6
++ v(xconv.x7.xboostinp.top)=1.8 v(xconv.x7.xboostinp.bottom)=0.6
++ v(xconv.x7.xboostinn.top)=1.8 v(xconv.x7.xboostinn.bottom)=0.6
++ v(xconv.x7.xboostbnp.top)=1.8 v(xconv.x7.xboostbnp.bottom)=0.6
++ v(xconv.x7.xboostbnn.top)=1.8 v(xconv.x7.xboostbnn.bottom)=0.6
++ v(xconv.x7.xboostbpp.top)=1.8 v(xconv.x7.xboostbpp.bottom)=0.6
++ v(xconv.x7.xboostbpn.top)=1.8 v(xconv.x7.xboostbpn.bottom)=0.6
++ v(xconv.x7.xboostrstp.top)=1.8 v(xconv.x7.xboostrstp.bottom)=0.6
++ v(xconv.x7.xboostrstn.top)=1.8 v(xconv.x7.xboostrstn.bottom)=0.6
++ v(xconv.x9.xboostinp.top)=1.8 v(xconv.x9.xboostinp.bottom)=0.6
++ v(xconv.x9.xboostinn.top)=1.8 v(xconv.x9.xboostinn.bottom)=0.6
++ v(xconv.x9.xboostbnp.top)=1.8 v(xconv.x9.xboostbnp.bottom)=0.6
++ v(xconv.x9.xboostbnn.top)=1.8 v(xconv.x9.xboostbnn.bottom)=0.6
++ v(xconv.x9.xboostbpp.top)=1.8 v(xconv.x9.xboostbpp.bottom)=0.6
++ v(xconv.x9.xboostbpn.top)=1.8 v(xconv.x9.xboostbpn.bottom)=0.6
++ v(xconv.x9.xboostrstp.top)=1.8 v(xconv.x9.xboostrstp.bottom)=0.6
++ v(xconv.x9.xboostrstn.top)=1.8 v(xconv.x9.xboostrstn.bottom)=0.6
+
 * DECISION LOADS (an input of the alignment logic and its wire)
 cd1h d1h 0 5f
 cd1l d1l 0 5f

@@ -175,9 +175,9 @@ def printed(text):
     return figures
 
 
-def post(script, folder):
+def post(script, folder, arguments=()):
     """Runs a bench's post script on folder and returns what it printed."""
-    done = subprocess.run(["python3", str(ROOT / script)], cwd=ROOT, capture_output=True, text=True,
+    done = subprocess.run(["python3", str(ROOT / script), *arguments], cwd=ROOT, capture_output=True, text=True,
                           env=os.environ | {"SIGNOFF_DIR": str(folder)}, timeout=300)
     if done.returncode:
         raise SimulationError(f"{script}: {(done.stdout + done.stderr).strip()[-500:]}")

@@ -95,21 +95,6 @@ def test_converter_deck_with_two_sources_fails(project):
         bench.converter_deck(LEVELS, project / "header.spice", project / "netlist.spice", deck=deck)
 
 
-def test_scale_replaces_the_decks_own_value():
-    text = "Title\n.param scale = 1\n.param vin=0\nx1 a b stage\n"
-    assert bench.with_scale(text, 0.25).splitlines()[1] == ".param scale=0.25"
-    assert bench.with_scale("Title\n.param w=2 scale=1 l=3\n", 0.5).splitlines()[1] == ".param w=2 scale=0.5 l=3"
-
-
-def test_scale_is_added_after_the_title():
-    assert bench.with_scale("Title\nx1 a b stage\n", 0.5).splitlines()[:2] == ["Title", ".param scale=0.5"]
-
-
-def test_scale_set_twice_fails():
-    with pytest.raises(ValueError):
-        bench.with_scale("Title\n.param scale=1\n.param scale=2\n", 0.5)
-
-
 # RECORD
 
 def record(levels=LEVELS, gains=GAINS, step=50e-12, supply=1.2):
