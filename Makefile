@@ -5,11 +5,11 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CORES ?= $(shell nproc)
 CROSSED := sf,fs,ff_hot_low,ss_bcs,ff_wcs
 
-.PHONY: sim test deps pytest layout layout_plot signoff pending tables crossed
+.PHONY: sim test deps pytest layout layout_plot signoff pending tables crossed converter
 
 # MAIN JOB
 sim: deps layout
-	signoff sim $(CONFIG) residue power subadc model --corner tt --samples 0 -j $(CORES)
+	signoff sim $(CONFIG) converter residue power subadc model --corner tt --samples 0 -j $(CORES)
 
 # TESTS
 test: deps pytest signoff pending
@@ -34,6 +34,10 @@ layout:
 
 layout_plot:
 	$(PYTHON_EXE) layout/mdac_core.py --plot
+
+# CONVERTER ON TRANSISTORS AT TT
+converter: deps layout
+	signoff sim $(CONFIG) converter --corner tt --samples 0 -j 1 --out build/sim-converter
 
 # RECORDED RUNS OUTSIDE CI
 crossed: deps layout

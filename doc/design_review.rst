@@ -1,9 +1,10 @@
 Design review results
 =====================
 
-The plan was reviewed three times: once before any circuit (findings 1 to 8), once for two cases
-of the model and the bench load (cases A and B), and once after the first transistor-level landing
-(findings 9 to 12). Each line keeps the failing case, its severity, the fix or the reason for none,
+The plan was reviewed five times: once before any circuit (findings 1 to 8), once for two cases
+of the model and the bench load (cases A and B), once after the first transistor-level landing
+(findings 9 to 12), once after the drawn and modelled stage (findings 13 to 20 and 26) and once on
+the converter's plan (findings 21 to 25). Each line keeps the failing case, its severity, the fix or the reason for none,
 and the test or run that covers it with its result. Figures come from the CI run of 2026-12-20
 (``make test`` in a clean clone of commit 69f96f1, ``signoff run`` of both configurations) unless another run is
 named. The MDAC core is drawn and extracted; every other block is simulated as its schematic.
@@ -131,3 +132,118 @@ named. The MDAC core is drawn and extracted; every other block is simulated as i
        from measured times at the slowest corner.
      - Per-run times at the slowest corner: subadc 24 s (ff_cold), residue 45 s, power 49 s, the others
        under 30 s; CI duration as for finding 8.
+   * - 13
+     - The next-stage load is Cs and its switch alone, lighter than a real copy of the stage
+       (about 0.93 against 0.68 pF a side), and without a plate reset a whole copy as load left
+       322 uV of memory at ss_hot.
+     - High
+     - The bench load (``benches/nextload.spice``) is a copy of the next stage's whole input side:
+       bootstrapped input switch, Cs, a ``subdac`` with its reference switches and two
+       ``strongarm`` inputs on each plate, plates reset to vcm between its amplification and its
+       tracking phase (the scaled stages reset theirs through the sub-DAC's mid switches,
+       ``prst``). The small-signal benches take the same plate network with every switch off.
+     - ``memory``, ``residue``, ``noise`` and ``loops`` with the new load at every corner (see
+       the README's results for the CI run's figures); at tt while designing: memory 2.3 uV,
+       residue gain 1.873, noise 240.1 uV, phase margin 108.4 deg. The converter bench drives the
+       real stage 2.
+   * - 14
+     - The stage's common-mode gain equals its differential gain (1.83 to 1.84), so a common-mode
+       error grows about 250 times through nine stages.
+     - High
+     - Stage 1 keeps its topology; every scaled stage has a common-mode servo that senses its
+       output common mode late in amplification and drives its own PMOS gate-bias level vbpk.
+     - ``make common_mode`` (stage 1's residue with the input common mode at vcm +/- 30 mV, tt,
+       ss_hot, ff_cold): output common mode -89.5 to +50.3 mV, gain 1.850 to 1.874. The scaled
+       stages' rows ``scaled_cm_gain_*`` and ``scaled_out_cm_*`` at tt (README).
+   * - 15
+     - The residue gain has no margin inside the supply and temperature range (1.802 at fast
+       transistors, 1.14 V and 85 C; 3 sigma takes it under 1.80).
+     - High
+     - Inverter length 0.2 to 0.3 um in ``classab_amp``, the drawn core and the replica: loop gain
+       up by about 15 %.
+     - ``residue`` at every corner (README); ``make crossed_mismatch``: 1.829 to 1.835 (mean
+       +/- 3 sigma of 30 samples) at ff, 1.14 V, 85 C, a margin of 0.029 over 1.80.
+   * - 16
+     - Wire loads are missing where the timing margins are tens of picoseconds, no row holds those
+       margins, and a late decision drives the previous level first.
+     - High
+     - Wire-load estimates on the clock, latch, decision and plate nets; the comparators give
+       return-to-zero decisions that the sub-DAC decodes directly, so no level is driven before a
+       decision; clkc follows p1eb so that it lands after the freeze; the ``subadc`` runs print
+       ``clkc_after_freeze_ps`` and ``decision_slack_ns``; the datasheet's timing table is
+       corrected.
+     - Rows ``clkc_after_freeze`` and ``decision_slack`` at every corner over 30 samples (README);
+       without mismatch +17.7, +27.1 and +8.3 ps and 0.52, 0.26 and 0.64 ns at tt, ss_cold and
+       ff_cold.
+   * - 17
+     - Booster devices see more than vdd at the clock edges.
+     - High
+     - A ``stress`` bench takes the worst gate-to-source, gate-to-drain and (without a channel)
+       gate-to-bulk voltage of every booster and switch device over full-scale conversions; the
+       boosters' bottom-plate hold is doubled and their hold node damped.
+     - Row ``oxide_stress`` at every corner: 1.044 of vdd at ff_cold while designing, unmet and
+       pending; the clock lines' own overshoot is what remains.
+   * - 18
+     - The flow's violation figure leaves out antenna violations.
+     - Medium
+     - ``flow/violations.py`` adds the last antenna check's net and pin violations to
+       ``route_violations`` and prints them, failing when the report or a count is missing.
+     - ``flow`` in CI (README); a run on four threads while designing: 0 route, 0 antenna net and
+       0 antenna pin violations.
+   * - 19
+     - The noise estimate starts at 1 MHz, so flicker noise below it is in neither the row nor the
+       model.
+     - Medium
+     - Both .noise runs start at 10 kHz; the band below 1 MHz is printed as its own term; the model
+       takes the whole figure.
+     - ``noise`` at 85 C, every corner (README); at tt while designing 48.4 uV (phi1) and 32.1 uV
+       (phi2) below 1 MHz within 240.1 uV.
+   * - 20
+     - The model's largest error terms and the calibration bench's own checks are not tested.
+     - Medium
+     - Known-answer Icarus cases for the model's noise scale, its cubic term's sign and power and
+       unequal thresholds; ``calib`` exits non-zero when any of its checks fails; the reset test
+       makes ``cal_ramp`` unknown and checks ``x_out``.
+     - pytest (tests/test_model.py) and the ``logic`` and ``calib`` benches; each model case
+       failed with its error planted by hand while designing (noise halved, a square for the
+       cube, a mirrored low threshold).
+   * - 21
+     - The back end resolves 9.1 bits, not 10.
+     - High
+     - A 3-bit flash of seven comparators after stage 10.
+     - ``flash`` at tt (row ``flash_thresholds``) and the converter bench's flash codes against
+       stage 10's residues (README).
+   * - 22
+     - The scaled stages' thresholds leave the redundancy: the StrongARM's trip follows the input
+       common mode, and a full comparator kicks a quarter-scale plate by about 44 mV.
+     - High
+     - The scaled stages' comparator references ride on their plates' common mode (capacitors
+       reset with the plates) with kick compensation from the comparator clock.
+     - ``scaled_thr_half`` behind a real stage 1 and ``scaled_thr_quarter`` behind a real half
+       stage, input common mode at the window's edges, at tt (README).
+   * - 23
+     - Comparators are still integrating when the previous stage lets go.
+     - High
+     - A scaled stage's input switches open about 50 ps after its islands freeze, on an early edge
+       from trke, before the previous stage's amplification edge releases its references.
+     - The scaled threshold benches with the real previous stage at tt; the flash reads stage
+       10's output directly, and stage 10 releases at 6.25 ns while the flash regenerates until
+       about 6.5 ns (pending ``flash_release_timing``).
+   * - 24
+     - The CI budget does not close with the converter.
+     - High
+     - The scaled stages' benches and the converter bench run at tt only; the stage's timing
+       figures come from the threshold rows' existing runs.
+     - CI's measured core-minutes on a clean clone (README).
+   * - 25
+     - The shared replica misses the locked start-up row with the whole chain's load.
+     - High
+     - Decaps of 7 pF a line, a 21 uA servo tail and a start-up assist that charges vbn until a
+       replica sense trips, with vbp held at vcm meanwhile.
+     - ``bias`` with the whole chain's switch and island load at every corner, rows
+       ``bias_startup`` and ``bias_servo_margin`` (README).
+   * - 26
+     - The drawn array is mirrored between the sides but not common-centroid within a side.
+     - Medium
+     - Taken with the next drawn work.
+     - Not done in this landing (pending ``common_centroid_side``).

@@ -135,11 +135,12 @@ error.
 ## Commands
 | command | what it does |
 |---|---|
-| `make sim` | the main job: draws the core and runs the whole stage at tt in one `signoff sim` call, printing the residue gain, the supply power, the sub-ADC thresholds and the model's calibrated SNDR |
+| `make sim` | the main job: draws the core and runs the converter on transistors and the whole stage at tt in one `signoff sim` call, printing the converter's reconstruction error and every stage's residues, the stage's residue gain, supply power and sub-ADC thresholds, and the model's calibrated SNDR |
 | `make test` | the tests: pytest on the measurement code and the sizing look-up, `signoff run` of `signoff/mdac_core.toml` and `signoff/krevan.toml`, and the pending list (`.ci/run` calls this) |
 | `make model`, `make logic`, `make flow` | the model bench at tt, the calibration's self-checking logic bench, and the calibration logic through the OpenROAD flow |
 | `make datasheet`, `make sweep` | the datasheet's runs at tt and its plots in `doc/`, and the SNDR sweeps against frequency and level (`doc/sweep_sndr.csv`), outside CI |
-| `make crossed` | the crossed corners, outside CI |
+| `make converter` | the converter bench alone at tt |
+| `make crossed`, `make crossed_mismatch`, `make common_mode` | the crossed corners, 30 mismatch samples of the residue at fast transistors, 1.14 V and 85 C, and the stage's residue with the input common mode at vcm +/- 30 mV, outside CI |
 | `make layout`, `make layout_plot` | draws the MDAC core into `build/layout`, and redraws `doc/mdac_core_layout.png` |
 | `make tables` | regenerates the sizing tables in `sizing/tables` from ngspice sweeps |
 
@@ -156,12 +157,12 @@ specification not built yet. pygmid serves the gm/ID look-up (`sizing/lookup.py`
 |---|---|
 | `spice/` | the blocks, one subcircuit a file |
 | `layout/` | the MDAC core's layout script |
-| `benches/` | ngspice decks, one a bench, their fixtures (`stage_ports.spice`, `nextload.spice`, `switches.spice`), post scripts and the crossed-corner configuration |
+| `benches/` | ngspice decks, one a bench, their fixtures (`stage_ports.spice`, `nextload.spice`, `switches.spice`, `scaled_ports.spice`, `converter_ports.spice`), post scripts, the converter bench (`converter.py`) and the crossed-corner configuration |
 | `model/` | the real-number model of the stage, its bench and the block decks that measure its parameters |
-| `rtl/`, `tb/` | the calibration logic and its logic and calib benches |
+| `rtl/`, `tb/` | the calibration logic, the converter's alignment and correction, and their logic and calib benches |
 | `flow/` | the OpenROAD flow of the calibration logic |
 | `datasheet/` | the datasheet's plot generator and the long sweeps |
-| `krevan/` | measurement code: residue gain fit, coherent tone analysis, threshold crossing, sampled charge, model fits and calibration error |
+| `krevan/` | measurement code: residue gain fit, coherent tone analysis, threshold crossing, sampled charge, edge times, device stress, model fits, calibration error and the converter's reconstruction |
 | `sizing/` | gm/ID, switch and delay tables with their generator (generated files) |
 | `signoff/` | the sign-off configurations, the locked limits, the pending list and the planted faults |
 | `doc/` | design failures, the design review table, crossed corners, the model's description, the layout picture |

@@ -36,16 +36,25 @@ The period is 12.5 ns. Edges are given at their 50% points from the start of a c
 | event | time |
 |---|---|
 | phi1 high (input tracks, gates biased, output reset) | 0.25 to 6.25 ns |
-| phi1e falls: sampling instant | 6.00 ns |
-| comparators decide | 6.03 to 6.10 ns (30 ps at ff_cold, 100 ps at ss_cold and ss_hot, `subadc` bench of the previous landing, kept in the pending row `aperture_skew`) |
-| sub-DAC level valid | by 7.00 ns |
+| phi1e falls: bench sampling edge | 6.00 ns |
+| gate islands freeze (gate-bias switches under 0.4 V of gate drive) | 6.16 (ff_cold), 6.20 (tt), 6.27 ns (ss_cold) |
+| comparator clock clkc rises | 8 to 29 ps after the freeze: 6.17, 6.22, 6.30 ns |
+| comparator decisions reach the sub-DAC decode, 12 mV of overdrive or more | by 6.36 (ff_cold), 6.48 (tt), 6.75 ns (ss_cold) |
+| sub-DAC level driven | from the buffered phi2 edge, about 7.1 ns; a later decision drives its level when it comes, never the previous one first |
 | phi2 high (amplification, output drives the next stage) | 7.00 to 12.00 ns |
-| residue valid | 11.95 ns |
+| residue taken by the next stage (its phi2e falls) | 11.90 ns |
+
+The freeze, clock and decision times come from the `subadc` runs at each corner without mismatch
+(`signoff sim signoff/krevan.toml subadc --corner tt,ss_cold,ff_cold --samples 0`, this landing);
+the rows `clkc_after_freeze` and `decision_slack` hold both margins over the mismatch run. The
+comparators decide on the plates after the freeze, so the aperture skew between the comparators and
+the islands is the clock delay plus the comparator's integration (85 to 250 ps, pending
+`aperture_skew`), which the 125 mV redundancy covers.
 
 The next stage must have sampled the residue by 11.95 ns. The falling phi2 edge turns the
-reference switches off, after which the gates lose Cs and the output moves. The next stage holds
-its previous sub-DAC level on its sampling capacitors until our phi2, so each residue carries a
-small share of that level (`memory` bench, `load_memory` row).
+reference switches off, after which the gates lose Cs and the output moves. The next stage resets
+its plates to vcm between its amplification and its tracking phase, so the residue carries almost
+none of its previous sub-DAC level (`memory` bench, `load_memory` row).
 
 ## Results
 The rows of the specification and the project's own rows, from the CI run of this landing

@@ -236,3 +236,93 @@ Second pass (bootstrapped switches, faster loop):
   detailed routing alone took over 15 min and the bench ran past 20 min of its 27, after every
   deck had finished. signoff sets OMP_NUM_THREADS=1 for its runs, and `nproc` obeys it. Fix:
   `flow/run.sh` counts the cores without that variable.
+
+## Review repairs of the stage, fourth pass
+Figures from `signoff sim signoff/krevan.toml BENCH --corner C --samples 0` runs while designing.
+- **Comparator clock ahead of the freeze.** With wire-load estimates on the clock nets (10 fF on
+  p1eb, 8 fF on clkc), the new `clkc_after_freeze_ps` read -27 ps at tt: clkc rose while the
+  gate-bias switches still had 0.65 V of gate drive, so the comparators' kick reached the islands.
+  Two more minimum inverters in the clkc branch gave +23 ps but cost 100 to 130 ps of decision time
+  (0.046 ns of slack at ss_cold); clkc taken from p1eb through two small inverters gave +44 ps and
+  0.006 ns. Fix: clkc from p1eb through a 1/2.5 um and a 3/7.5 um inverter, with the p1e and p1eb
+  chains' first stages doubled, so the freeze itself comes earlier at ss_cold: +17.7, +27.1 and
+  +8.3 ps at tt, ss_cold and ff_cold, with 0.52, 0.26 and 0.64 ns of decision slack.
+- **Decision slack read at a metastable decision.** Taken over every conversion, the slack was set
+  by the search's closest level to a trip (0.65 ns of comparator delay at about 6 mV at ss_cold).
+  The search brackets each trip to 12 mV only, so the figure is taken over decisions with at least
+  12 mV of overdrive.
+- **Oxide stress.** The first `stress` figure counted gate-to-bulk while the channel was formed,
+  where the bootstrapped input switch's gate stands vin + vdd over the substrate (1.86 V at
+  ff_cold); a formed channel shields the oxide, so gate-to-bulk now counts only without a channel.
+  Then 1.048 of vdd at ff_cold: the boost capacitor's bottom plate fell 77 mV below vss while the
+  gate charged, and the hold node was kicked to 1.32 V. Attempt 1, xbottom 4 to 8 um and about
+  4 fF on hold: 1.044 (1.315 V). What is left is the clock lines' own overshoot (p1e reaches
+  1.314 V at ff_cold) and the gate's undershoot when enb falls; the row stays pending.
+- **Residue gain off centre.** 1.849 at tt, 1.802 at fast transistors, 1.14 V and 85 C. The inverter
+  length went from 0.2 to 0.3 um (PMOS gm/gds up by half): 1.873 at tt, 1.856 ss_hot, 1.873
+  ff_cold, 1.832 at that crossed corner and 1.829 to 1.835 over 30 mismatch samples there. At
+  0.4 um, ss_hot fell to 1.852 and the crossed corner stayed at 1.832, because settling then cost
+  what the loop gained.
+- **Model settling fit after an overshoot.** With the copy of the next stage's whole input side as
+  load, the phi2 step overshoots by about a quarter and settles from above (0.71 ns at tt), and the
+  fit took the first crossing as settled and refused. Fix: the fit starts at the overshoot's peak.
+- **Load on the stage's own supply.** The next-stage copy's comparators, sub-DAC and boosters drew
+  from vdd, so `power` would have counted them. The bench load now has its own supply.
+
+## Scaled stages
+- **Plate reset in the wrong gap.** prst as NOR(trk, amp) was also high between trk and amp, which
+  tied the plates to vcm while the comparators read them. Fix: a NOR latch set by amp and cleared
+  by trk.
+- **Floating references kicked.** The comparators' reset edge kicked the plate-referred reference
+  caps by 100 to 190 mV after their release. Fix: the comparator clock also falls at the start of
+  the plate reset.
+- **References moved twice as far as the plates.** At evaluation the references fell 170 mV
+  against the plates' 85 mV, pulling both thresholds inward. Fix: 3.6 fF from the comparator clock
+  to each reference.
+- **Common-mode servo read the phase edges.** The servo took the output's +130 mV excursion between
+  trk and amp as error. Fix: the sense window opens late in amp, with the caps on vcm outside it.
+- **Standing common-mode error.** With drive only in the window, the islands' charge (about 8 fC
+  per 50 mV of correction) left 20 to 30 mV. Fix: the error is held over the whole period, with
+  0.9 pF on vbpk.
+- **Switch charge on the sense node.** Without a dummy sense network the servo settled 26 mV low.
+  Fix: an identical dummy network on the OTA's other input.
+- **Servo ringing.** At 14 uA the quarter stage's loop rang for four conversions and the half stage
+  overshot 10 mV. Fix: OTA current set by scale (10 uA at 1/2, 6 uA at 1/4).
+- **Follower servo dropped.** An integrator with a PMOS follower floored vbpk near 0.55 V and its
+  offset held the output 30 to 45 mV low.
+- **Uncharged boosters at the start.** An odd stage tracks from t = 0 with its reset switch off in
+  that first phase, which swung the servo 80 mV over four conversions. Fix: the benches start the
+  odd stages' booster plates charged.
+- **Decision read while resolving.** The quarter threshold search read its decision at 6.5 ns while
+  the latch still resolved. Fix: read at 6.9 ns.
+- **Density after the length change.** The scaled inverters at L 0.2 um no longer matched the
+  replica's 0.3 um. Fix: L 0.3 um in scaled_core as in classab_amp.
+
+## Flash, bias and clocks of the converter
+- **strongarm in the flash.** Seven strongarm input pairs (3.2/0.5 um) on stage 10's output moved
+  the +/-125 mV trips to +/-288 mV at tt and dipped the common mode by 150 mV, through their channel
+  charge. Fix: a smaller comparator (2/0.2 um pairs) and 190 fF of MIM load a side; about 6 %
+  compression remains, absorbed in each reference pair's width.
+- **Slow flash clock.** Three inverters set the sampling 220 ps after trke and a 30 mV error; one
+  inverter gives 120 ps and 15.5 mV at tt.
+- **Bias start-up with the chain's load.** With 7 pF a line and a 21 uA tail, start-up still took
+  931 ns at tt, because the 10 uA bench current charging vbn's 11 pF set it. Fix: a start-up assist
+  (50 uA into vbn until a replica sense trips, vbp held at vcm meanwhile). A first assist with a
+  long-PMOS pull-up tripped 55 to 110 mV early (756 ns at ss_hot); a rhigh pull-up with a double
+  replica sense gives 674 ns.
+- **Start-up against a rippling level.** The clocked load makes the lines ripple, so start-up is
+  read at the sampling instants against the lines' level at the end of the run, with a drift guard.
+- **m= one level deep.** An instance's m= multiplied only one subcircuit level, so the first chain
+  load was unscaled. Fix: a scale parameter on each device.
+- **Converter operating point.** With phi2e high and phi2 low at t = 0, the even stages' plate
+  reset tied the previous stage's output to vcm through their open input switches, and every
+  operating-point method failed after 5.5 min. Fix: both phi2 clocks start high and fall at 25 ps,
+  and the servos and the odd stages' boosters start from their working levels.
+
+## Digital correction
+- **Even stages one tap late.** The first alignment read the even stages one tap too late, which
+  would have taken the next conversion's decision; it had counted from the falling capture edge
+  instead of the rising edge that feeds the delay line. Fix: taps (9 - k)/2 for odd k and 5 - k/2
+  for even k. The testbench fails a tap moved by one.
+- **One-bit decisions in the testbench.** D computed as a difference of comparisons was 1-bit, so
+  -1 came out as +1. Fix: D as an int.
