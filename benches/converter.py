@@ -30,9 +30,10 @@ EVEN_SAMPLE = 11.90e-9        # phi2e falls
 # instant a period later; conversion 0 repeats the first level while the bias lines settle.
 INPUT_CHANGE = 6.55e-9
 INPUT_EDGE = 50e-12
-# Decisions are read 2 ns after their sampling instant: the comparators take 0.84 ns at ss_cold
-# and the latch then holds until the next sampling instant.
-DECIDED = 2.0e-9
+# Decisions are read 6.75 ns after their sampling instant, where krevan_align captures them: a
+# decision near its trip resolved 1.9 ns after sampling at tt, and the latch holds it until the
+# next decision.
+DECIDED = 6.75e-9
 STOP_MARGIN = 0.5e-9
 FLASH = reconstruct.STAGES + 1
 LEVELS = 6

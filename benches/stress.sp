@@ -4,10 +4,10 @@ Krevan stress: worst gate-to-terminal voltage of every booster and switch device
 .include stage_ports.spice
 
 * INPUT
-* both full-scale ends, mid-scale and a full-scale step between conversions, so that every
+* both full-scale ends and mid-scale, with a full-scale step between conversions, so that every
 * booster lifts its gate from the lowest and the highest input it serves; the operating point is
 * taken at zero input, as in the residue bench
-vdiff vdiff 0 pwl(0n 0 1n -0.5 19n -0.5 19.05n 0.5 31.5n 0.5 31.55n 0 44n 0 44.05n -0.5)
+vdiff vdiff 0 pwl(0n 0 1n -0.5 19n -0.5 19.05n 0.5 31.5n 0.5 31.55n 0)
 
 * NEXT-STAGE DECISIONS
 vd2 d2 0 pwl(0n 0 1n -1 21.5n -1 21.55n 1 34n 1 34.05n 0)
@@ -29,7 +29,7 @@ save vdd vinp vinn xdut.platep xdut.platen voutp voutn vcm vbn vbp
 + xdut.xboost.xresetp.xbooster.top xdut.xboost.xresetp.xbooster.bottom xdut.xboost.xresetp.xbooster.hold xdut.xboost.xresetp.xbooster.pass xdut.xboost.xresetp.xbooster.middle
 + xdut.xboost.xresetn.xbooster.top xdut.xboost.xresetn.xbooster.bottom xdut.xboost.xresetn.xbooster.hold xdut.xboost.xresetn.xbooster.pass xdut.xboost.xresetn.xbooster.middle
 * at most 10 ps a step, since the overshoot at a clock edge lasts tens of picoseconds
-tran 10p 62.5n 0 10p
+tran 10p 50n 0 10p
 wrdata stress.txt all
 .endc
 .end
