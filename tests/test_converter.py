@@ -31,7 +31,7 @@ def test_sampling_instants_of_each_stage():
 
 
 def test_run_ends_after_the_flash_reads_the_last_level():
-    assert bench.stop_time(6) == pytest.approx((6 + 5) * 12.5e-9 + 6e-9 + 2.5e-9)
+    assert bench.stop_time(6) == pytest.approx((6 + 5) * 12.5e-9 + 6e-9 + 6.75e-9 + 0.5e-9)
 
 
 def pwl_points(source):
@@ -75,7 +75,7 @@ def test_converter_deck_carries_levels_run_and_records(project):
     instance = next(line for line in lines if line.startswith("xconv"))
     assert len(instance.split()) == PORTS + 2 and instance.split()[-1] == "krevan_converter"
     assert "r1 a b 1" not in lines and "r1 p0 p1 1k" in lines
-    assert "tran 100p 146.000n" in lines
+    assert "tran 100p 150.750n" in lines
     assert any(line.startswith("wrdata converter.txt r1 r2") and line.endswith("f7 supply") for line in lines)
     assert "let r10 = v(xconv.v10p) - v(xconv.v10n)" in lines
     assert text.count(".control") == 1
