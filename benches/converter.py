@@ -37,6 +37,9 @@ DECIDED = 6.75e-9
 STOP_MARGIN = 0.5e-9
 FLASH = reconstruct.STAGES + 1
 LEVELS = 6
+# The converter deck took 15 min on one thread of an idle machine and over 15 min in CI beside
+# seven other runs
+CONVERTER_TIMEOUT = 2400
 RAIL_SHARE = 0.2              # a decision must lie within this share of vdd from a rail
 
 
@@ -191,7 +194,8 @@ def main():
 
     # WHOLE CONVERTER
     text = converter_deck(levels, header, netlist)
-    _, times["converter"] = decks.run(folder, "converter", text, outputs=["converter.txt"])
+    _, times["converter"] = decks.run(folder, "converter", text, outputs=["converter.txt"],
+                                      timeout=CONVERTER_TIMEOUT)
     high, low, thermometer, residues = read_run(wrdata.read(folder / "converter.txt"), LEVELS)
     result = measure(high, low, thermometer, residues, levels, stage_gains)
 

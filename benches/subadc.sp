@@ -67,9 +67,9 @@ xdac seth rsth setl rstl p2 0 vrefp vcm vrefn platep platen vdd 0 subdac
 .control
 set num_threads=1
 * These options halve the run time against the configuration's and moved no threshold by more
-* than 1.3 mV at tt. The operating point goes straight to source stepping, because Newton and
-* gmin stepping failed first and cost 9 s at ff_cold.
-option reltol=1e-3 method=trap noopiter gminsteps=0
+* than 1.3 mV at tt. The operating point keeps gmin stepping: with the replica's start-up assist,
+* source stepping alone failed at ss_cold.
+option reltol=1e-3 method=trap
 save v(srcp) v(srcn) v(platep) v(platen) v(dhi) v(dlo) i(vsensenp) i(vsensenn) i(vsensepp) i(vsensepn) v(clkc) v(seth) v(rsth) v(setl) v(rstl) v(gbnp) v(gbnn) v(gbpp) v(gbpn) v(ngatep) v(ngaten) v(pgatep) v(pgaten)
 
 * SCHEDULE

@@ -36,7 +36,7 @@ xc2c c2b p1eb vdd vss clock_inverter wn=3.5u wp=8.75u    ; sampling edge: enb of
 * the plates just after the islands freeze at every corner: a kick before the freeze is held in
 * the islands as a gain error of the sample (residue gain 1.80 at tt with clkc 70 ps ahead of the
 * opening), and one much later costs decision time before phi2.
-xc2j p1eb c2j vdd vss clock_inverter wn=1u wp=2.5u       ; fanout 3 into xc2k, for a short delay
+xc2j p1eb c2j vdd vss clock_inverter wn=0.6u wp=1.5u     ; fanout 5 into xc2k: at 1/2.5 um clkc led the freeze at ff_cold in the mismatch run
 xc2k c2j clkc vdd vss clock_inverter wn=3u wp=7.5u         ; two comparator clock inputs and the wire, about 35 fF
 
 * P2
