@@ -11,18 +11,30 @@ xconv vinp vinn d1h d1l d2h d2l d3h d3l d4h d4l d5h d5l d6h d6l d7h d7l d8h d8l 
 + f1 f2 f3 f4 f5 f6 f7 vrefp vrefn vcm ibias phi1 phi1e phi2 phi2e vdd 0 krevan_converter
 
 * STARTING STATE
-* Each common-mode servo starts near its level for vcm in, so that the short run needs no settling
-* time, and the odd scaled stages' boosters start charged, as after a precharge phase: they track
-* from t = 0 with their reset switches off in that first phase.
-.ic v(xconv.x2.vbpk)=0.625 v(xconv.x2.xservo.held)=0.6 v(xconv.x2.xservo.dheld)=0.6
-+ v(xconv.x3.vbpk)=0.625 v(xconv.x3.xservo.held)=0.6 v(xconv.x3.xservo.dheld)=0.6
-+ v(xconv.x4.vbpk)=0.625 v(xconv.x4.xservo.held)=0.6 v(xconv.x4.xservo.dheld)=0.6
-+ v(xconv.x5.vbpk)=0.625 v(xconv.x5.xservo.held)=0.6 v(xconv.x5.xservo.dheld)=0.6
-+ v(xconv.x6.vbpk)=0.625 v(xconv.x6.xservo.held)=0.6 v(xconv.x6.xservo.dheld)=0.6
-+ v(xconv.x7.vbpk)=0.625 v(xconv.x7.xservo.held)=0.6 v(xconv.x7.xservo.dheld)=0.6
-+ v(xconv.x8.vbpk)=0.625 v(xconv.x8.xservo.held)=0.6 v(xconv.x8.xservo.dheld)=0.6
-+ v(xconv.x9.vbpk)=0.625 v(xconv.x9.xservo.held)=0.6 v(xconv.x9.xservo.dheld)=0.6
-+ v(xconv.x10.vbpk)=0.625 v(xconv.x10.xservo.held)=0.6 v(xconv.x10.xservo.dheld)=0.6
+* Each common-mode servo starts near the level that it settles to in the chain, and the boosters of
+* the odd stages, stage 1 among them, start charged, as after a precharge phase: they track from
+* t = 0 with their reset switches off in that first phase. Each stage passes a common-mode step of
+* its input to the next within a conversion at about twice its size, faster than the servos
+* correct it, so a start-up error grows along the chain. Servos started at 0.625 V, 50 mV above
+* their level here, and stage 1's empty boosters threw stage 5's output common mode 580 mV off in
+* conversion 0, and the servos of stages 2 to 5 were still ringing 14 conversions later.
+.ic v(xconv.x2.vbpk)=0.575 v(xconv.x2.xservo.held)=0.6 v(xconv.x2.xservo.dheld)=0.6
++ v(xconv.x3.vbpk)=0.575 v(xconv.x3.xservo.held)=0.6 v(xconv.x3.xservo.dheld)=0.6
++ v(xconv.x4.vbpk)=0.575 v(xconv.x4.xservo.held)=0.6 v(xconv.x4.xservo.dheld)=0.6
++ v(xconv.x5.vbpk)=0.575 v(xconv.x5.xservo.held)=0.6 v(xconv.x5.xservo.dheld)=0.6
++ v(xconv.x6.vbpk)=0.575 v(xconv.x6.xservo.held)=0.6 v(xconv.x6.xservo.dheld)=0.6
++ v(xconv.x7.vbpk)=0.575 v(xconv.x7.xservo.held)=0.6 v(xconv.x7.xservo.dheld)=0.6
++ v(xconv.x8.vbpk)=0.575 v(xconv.x8.xservo.held)=0.6 v(xconv.x8.xservo.dheld)=0.6
++ v(xconv.x9.vbpk)=0.575 v(xconv.x9.xservo.held)=0.6 v(xconv.x9.xservo.dheld)=0.6
++ v(xconv.x10.vbpk)=0.575 v(xconv.x10.xservo.held)=0.6 v(xconv.x10.xservo.dheld)=0.6
+.ic v(xconv.x1.xboost.xinputp.xbooster.top)=1.8 v(xconv.x1.xboost.xinputp.xbooster.bottom)=0.6
++ v(xconv.x1.xboost.xinputn.xbooster.top)=1.8 v(xconv.x1.xboost.xinputn.xbooster.bottom)=0.6
++ v(xconv.x1.xboost.xbiasnp.xbooster.top)=1.8 v(xconv.x1.xboost.xbiasnp.xbooster.bottom)=0.6
++ v(xconv.x1.xboost.xbiasnn.xbooster.top)=1.8 v(xconv.x1.xboost.xbiasnn.xbooster.bottom)=0.6
++ v(xconv.x1.xboost.xbiaspp.xbooster.top)=1.8 v(xconv.x1.xboost.xbiaspp.xbooster.bottom)=0.6
++ v(xconv.x1.xboost.xbiaspn.xbooster.top)=1.8 v(xconv.x1.xboost.xbiaspn.xbooster.bottom)=0.6
++ v(xconv.x1.xboost.xresetp.xbooster.top)=1.8 v(xconv.x1.xboost.xresetp.xbooster.bottom)=0.6
++ v(xconv.x1.xboost.xresetn.xbooster.top)=1.8 v(xconv.x1.xboost.xresetn.xbooster.bottom)=0.6
 .ic v(xconv.x3.xboostinp.top)=1.8 v(xconv.x3.xboostinp.bottom)=0.6
 + v(xconv.x3.xboostinn.top)=1.8 v(xconv.x3.xboostinn.bottom)=0.6
 + v(xconv.x3.xboostbnp.top)=1.8 v(xconv.x3.xboostbnp.bottom)=0.6
