@@ -27,7 +27,7 @@ xdut midp midn voutp voutn dhi dlo vrefp vrefn vcm vbn vbp phi2 phi2e phi1 vdddu
 xnext voutp voutn nextp nextn nexthi nextlo vrefp vrefn vcm vbn vbp phi1 phi1e phi2 vdd 0 scaled_stage scale=0.25
 
 * The servos start near the levels that they reach here, so that this short deck needs no settling
-* time. The even stage's settles near 0.57 to 0.58 V, lower than the odd stages' 0.625 V (scaled_cm_quarter).
+* time. The even stage's settles near 0.57 to 0.58 V, below the odd stages' 0.625 V.
 .ic v(xfirst.vbpk)=0.625 v(xdut.vbpk)=0.57 v(xnext.vbpk)=0.625
 + v(xfirst.xservo.held)=0.6 v(xfirst.xservo.dheld)=0.6 v(xdut.xservo.held)=0.6 v(xdut.xservo.dheld)=0.6
 + v(xnext.xservo.held)=0.6 v(xnext.xservo.dheld)=0.6
