@@ -37,6 +37,9 @@ DECIDED = 6.75e-9
 STOP_MARGIN = 0.5e-9
 FLASH = reconstruct.STAGES + 1
 LEVELS = 6
+# The converter deck took over 900 s at tt on a machine shared with other runs; the bench's own
+# 30 min covers this and the stage decks' 3 min
+CONVERTER_TIMEOUT = 1500
 RAIL_SHARE = 0.2              # a decision must lie within this share of vdd from a rail
 
 
@@ -191,7 +194,8 @@ def main():
 
     # WHOLE CONVERTER
     text = converter_deck(levels, header, netlist)
-    _, times["converter"] = decks.run(folder, "converter", text, outputs=["converter.txt"])
+    _, times["converter"] = decks.run(folder, "converter", text, outputs=["converter.txt"],
+                                      timeout=CONVERTER_TIMEOUT)
     high, low, thermometer, residues = read_run(wrdata.read(folder / "converter.txt"), LEVELS)
     result = measure(high, low, thermometer, residues, levels, stage_gains)
 
