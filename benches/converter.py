@@ -37,8 +37,8 @@ DECIDED = 6.75e-9
 STOP_MARGIN = 0.5e-9
 FLASH = reconstruct.STAGES + 1
 LEVELS = 6
-# The converter deck took 15 min on one thread of an idle machine and over 15 min in CI beside
-# seven other runs
+# The converter deck took 15 min on one thread of an idle machine and 21.6 min on a machine shared
+# with other runs; the bench's 45 min cover this and the stage decks' 3 min
 CONVERTER_TIMEOUT = 2400
 RAIL_SHARE = 0.2              # a decision must lie within this share of vdd from a rail
 
