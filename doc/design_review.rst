@@ -212,7 +212,8 @@ named. The MDAC core is drawn and extracted; every other block is simulated as i
      - High
      - A 3-bit flash of seven comparators after stage 10.
      - ``flash`` at tt (row ``flash_thresholds``) and the converter bench's flash codes against
-       stage 10's residues (README).
+       stage 10's residues (README); on the converter the residues still die out before the flash
+       (pending ``converter_common_mode``).
    * - 22
      - The scaled stages' thresholds leave the redundancy: the StrongARM's trip follows the input
        common mode, and a full comparator kicks a quarter-scale plate by about 44 mV.
@@ -226,7 +227,10 @@ named. The MDAC core is drawn and extracted; every other block is simulated as i
      - High
      - A scaled stage's input switches open about 50 ps after its islands freeze, on an early edge
        from trke, before the previous stage's amplification edge releases its references.
-     - The scaled threshold benches with the real previous stage at tt; the flash reads stage
+     - The scaled threshold benches with the real previous stage at tt, and
+       ``scaled_residue_even_quarter`` (an even quarter stage behind an odd one): its input
+       switches open 0.14 ns after the previous stage's amplification ends, 0.15 ns less than an
+       odd stage has (pending ``even_input_timing``, slow corners not run). The flash reads stage
        10's output directly, and stage 10 releases at 6.25 ns while the flash regenerates until
        about 6.5 ns (pending ``flash_release_timing``).
    * - 24

@@ -319,6 +319,33 @@ Figures from `signoff sim signoff/krevan.toml BENCH --corner C --samples 0` runs
   operating-point method failed after 5.5 min. Fix: both phi2 clocks start high and fall at 25 ps,
   and the servos and the odd stages' boosters start from their working levels.
 
+## The converter on transistors
+- **Decisions read while resolving.** The converter bench first read each decision 2 ns after its
+  sampling instant, and stage 5's high decision, 6 mV or so from its trip, was still crossing then
+  (it resolved 1.9 ns after sampling at tt). Fix: decisions are read 6.75 ns after sampling, where
+  krevan_align captures them.
+- **Residues die out along the chain.** At tt the residues of stages 5 to 10 shrank on every level
+  and the flash read mid-scale. A short chain of stages 1 to 5 showed the cause: a scaled stage
+  passes a common-mode step at its input on within the conversion at 1.5 to 2.3 times its size,
+  and its servo corrects it over several conversions, so a start-up disturbance grows stage by
+  stage (stage 5's output common mode 580 mV off in conversion 0) and the later stages decide
+  wrongly and lose gain. The even quarter stage alone, behind an odd one, works (gain 1.855 on its
+  own bench). The bench now starts the servos at their chain level (0.575 V) and stage 1's boosters
+  charged, which leaves 300 mV at stage 5 in conversion 2. The design fix, a common-mode gain under
+  1 within a conversion, stays open (pending `converter_common_mode`).
+- **Converter deck time-out.** The deck took 15 min on an idle machine and 21.6 min beside other
+  runs, past the 900 s that the model's deck runner allows by default. Fix: 2400 s for this deck
+  within the bench's 45 min.
+- **Converter bench at every corner.** A stretch row without a corner list ran the 15-minute
+  converter bench at all four corners in CI (about 60 core-minutes). Fix: the row is held at tt, as
+  the bench's own row.
+- **Model at ss_cold.** The sub-ADC deck went straight to source stepping for its operating point,
+  which failed at ss_cold with the replica's start-up assist, and the model bench, which reuses the
+  deck, gave no figure there. Fix: the deck keeps gmin stepping.
+- **Comparator clock within 3 sigma of the freeze.** Over 30 samples at ff_cold, clkc led the
+  freeze by 0.6 ps at mean - 3 sigma with the 1/2.5 um first inverter. Fix: a 0.6/1.5 um first
+  inverter, which moves clkc about 17 ps later at ff_cold.
+
 ## Digital correction
 - **Even stages one tap late.** The first alignment read the even stages one tap too late, which
   would have taken the next conversion's decision; it had counted from the falling capture edge
