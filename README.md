@@ -73,7 +73,11 @@ The converter (`spice/krevan_converter.spice`):
 | clkgen | `spice/clkgen.spice` | clock buffers and complements, comparator clock |
 | baseline_ls | `spice/baseline_ls.spice` | the level-shift-capacitor MDAC at equal current with the same switches (baseline, schematic only) |
 | krevan_stage | `spice/krevan_stage.spice` | the stage's top level |
-| scaled_stage | `spice/scaled_stage.spice` and the blocks it includes | stages 2 to 10 at a scale of 1/2 or 1/4 |
+| scaled_stage | `spice/scaled_stage.spice` | stages 2 to 10 at a scale of 1/2 or 1/4: stage 1's boosters, comparators and sub-DAC with the blocks below |
+| scaled_core | `spice/scaled_core.spice` | the scaled split array, inverters (L 0.3 um, stage 1's finger density) and switch devices; PMOS islands biased from vbpk |
+| scaled_clkgen | `spice/scaled_clkgen.spice` | the scaled stage's own clock buffers, early input-switch edge, plate reset latch and comparator clock |
+| cm_servo | `spice/cm_servo.spice` | output common-mode sense late in amplification, held error and OTA driving vbpk |
+| plate_refs | `spice/plate_refs.spice` | comparator references on capacitors to both plates, reset with the plates |
 | flash | `spice/flash.spice` | the 3-bit flash after stage 10 |
 | krevan_converter | `spice/krevan_converter.spice` | the converter's top level |
 
