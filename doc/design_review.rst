@@ -5,9 +5,10 @@ The plan was reviewed five times: once before any circuit (findings 1 to 8), onc
 of the model and the bench load (cases A and B), once after the first transistor-level landing
 (findings 9 to 12), once after the drawn and modelled stage (findings 13 to 20 and 26) and once on
 the converter's plan (findings 21 to 25). Each line keeps the failing case, its severity, the fix or the reason for none,
-and the test or run that covers it with its result. Figures come from the CI run of 2026-12-20
-(``make test`` in a clean clone of commit 69f96f1, ``signoff run`` of both configurations) unless another run is
-named. The MDAC core is drawn and extracted; every other block is simulated as its schematic.
+and the test or run that covers it with its result. Figures of findings 1 to 12 come from the CI run of
+commit 69f96f1 and those of findings 13 to 26 from the CI run of commit 7af6828 (``make test`` in a
+clean clone, ``signoff run`` of both configurations, both on 2026-12-20), unless another run is
+named; the README's results table holds the second run's figures. The MDAC core is drawn and extracted; every other block is simulated as its schematic.
 
 .. list-table::
    :header-rows: 1

@@ -85,56 +85,102 @@ The converter (`spice/krevan_converter.spice`):
 
 ## Results
 Every figure below comes from one CI run, `.ci/run` (`make test`) in a clean clone of commit
-69f96f1 on 2026-12-20, which took 31 minutes on 8 cores (138 core-minutes of CPU, within the 200 allowed). The flow of the
-calibration logic took 9.4 minutes of that time, after the decks (pending `ci_wall_time`).
-`signoff run signoff/mdac_core.toml` ended SIGNOFF PASS and `signoff run signoff/krevan.toml`
-ended SIGNOFF OPEN, with every failing item on `signoff/pending`. The MDAC core is extracted in
-every row that uses it (residue, noise, memory, power, subadc, switch, model). The loops bench
-rebuilds the phi2 network from the core's schematic parts with the drawn core's extracted wiring,
-the baseline bench from the schematic parts with wire-load estimates, and every other block is
-schematic. The model rows come from the real-number model, whose parameters the model bench
-measures at each corner on the same netlists, and the calibration rows from the RTL in Icarus.
-Rows with samples give mean - 3 sigma to mean + 3 sigma of 30 fixed-seed mismatch samples. Noise
-is an estimate from kT/C plus .noise at 85 C, not a periodic noise analysis.
+7af6828 on 2026-12-20 with an empty HOME, which took 62 minutes on 8 cores (228 core-minutes of CPU, against
+the 200 allowed: pending `ci_time`). `signoff run signoff/mdac_core.toml` ended SIGNOFF PASS
+and `signoff run signoff/krevan.toml` ended SIGNOFF OPEN, with every failing item on
+`signoff/pending`. The MDAC core is extracted in every row that uses it (residue, noise, memory,
+power, subadc, switch, model). The loops bench rebuilds the phi2 network from the core's schematic
+parts with the drawn core's extracted wiring, the baseline bench from the schematic parts with
+wire-load estimates, and every other block is schematic. The model rows come from the real-number
+model, whose parameters the model bench measures at each corner on the same netlists, and the
+calibration rows from the RTL in Icarus. Rows with samples give mean - 3 sigma to mean + 3 sigma of
+30 fixed-seed mismatch samples. Noise is an estimate from kT/C plus .noise at 85 C from 10 kHz, not a
+periodic noise analysis.
+
+The stage (the specification's rows and the project's own):
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|---|
-| `residue_gain` | >= 1.8, <= 2 | V/V | 1.849 | 1.867 | 1.839 | 1.845 | met, extracted core |
-| `residue_gain_mismatch` | >= 1.8, <= 2, mean +/- 3 sigma of 30 | V/V | 1.843 to 1.853 |  |  |  | met, extracted core |
-| `stage_tt` | >= 1.8, <= 2 | V/V | 1.849 |  |  |  | met, extracted core |
-| `phase_margin` | >= 60 | deg | 110.9 | 112.5 | 112.1 | 110.2 | met, schematic parts with extracted wiring |
-| `noise` | <= 300 | uV | 234.3 | 226.3 | 226.3 | 245.0 | met, extracted core |
-| `threshold_error_high` | >= -80, <= 80, mean +/- 3 sigma of 30 | mV | -8.1 to 39.1 | -1.1 to 44.0 | -4.2 to 45.4 | -7.7 to 38.0 | met, extracted core |
-| `threshold_error_low` | >= -80, <= 80, mean +/- 3 sigma of 30 | mV | -6.4 to 38.6 | 2.7 to 40.9 | -0.9 to 41.3 | -6.2 to 34.4 | met, extracted core |
-| `power` | <= 1.2 | mW | 1.072 |  |  |  | met, extracted core |
-| `bias_servo_margin` | >= 60 | deg | 91.7 | 91.9 | 93.0 | 90.5 | met, schematic |
-| `bias_startup` | <= 1000 | ns | 351.7 | 436.9 | 456.8 | 277.2 | met, schematic |
-| `sndr_calibrated` | >= 56 | dB | 63.32 | 63.99 | 62.73 | 63.35 | met, model with extracted-core parameters |
-| `model_gain_agreement` | <= 0.02 | V/V | 0.0008 | 0.0001 | 0.0008 | 0.0041 | met, model against extracted core |
+| `residue_gain` | >= 1.8, <= 2 | V/V | 1.874 | 1.886 | 1.857 | 1.873 | met, extracted core |
+| `residue_gain_mismatch` | >= 1.8, <= 2, mean +/- 3 sigma of 30 | V/V | 1.871 to 1.878 |  |  |  | met, extracted core |
+| `stage_tt` | >= 1.8, <= 2 | V/V | 1.874 |  |  |  | met, extracted core |
+| `phase_margin` | >= 60 | deg | 108.4 | 109.7 | 109.4 | 108.0 | met, schematic parts with extracted wiring |
+| `noise` | <= 300 | uV | 240.1 | 226.8 | 226.8 | 298.9 | met, extracted core |
+| `threshold_error_high` | >= -80, <= 80, mean +/- 3 sigma of 30 | mV | 6.1 to 46.0 | 17.1 to 52.6 | 14.4 to 54.6 | -2.5 to 41.9 | met, extracted core |
+| `threshold_error_low` | >= -80, <= 80, mean +/- 3 sigma of 30 | mV | 6.4 to 45.7 | 13.4 to 57.6 | 10.9 to 62.0 | -4.3 to 46.0 | met, extracted core |
+| `power` | <= 1.2 | mW | 1.079 |  |  |  | met, extracted core |
+| `bias_servo_margin` | >= 60 | deg | 86.8 | 84.5 | 89.5 | 86.0 | met, schematic, with the whole chain's load |
+| `bias_startup` | <= 1000 | ns | 480.9 | 586.8 | 674.3 | 286.8 | met, schematic, with the whole chain's load |
+| `sndr_calibrated` | >= 56 | dB | 63.15 | 63.98 | 62.82 | 62.56 | met, model with extracted-core parameters |
+| `model_gain_agreement` | <= 0.02 | V/V | 0.0005 | 0.0013 | 0.0008 | 0.0017 | met, model against extracted core |
 | `calibration_cubic` | <= 0.5 | LSB | 0.280 |  |  |  | met, model and RTL |
 | `logic_bench` | 0 | count | 0 |  |  |  | met, RTL in Icarus |
-| `flow_setup_slack`, `flow_hold_slack`, `flow_violations` | >= 0, >= 0, 0 | ns, ns, count | 0.994, 0.090, 0 |  |  |  | met, routed block (slow and fast corners, 5% derate) |
-| `loop_gain_vs_baseline` | >= 2 (stretch) | dB | 2.54 | 2.42 | 2.29 | 2.77 | met, schematic (stretch) |
-| `sndr_calibrated_stretch` | >= 59 (stretch) | dB | 63.32 | 63.99 | 62.73 | 63.35 | met, model (stretch) |
+| `flow_setup_slack`, `flow_hold_slack`, `flow_violations` | >= 0, >= 0, 0 | ns, ns, count | 0.994, 0.090, 0 |  |  |  | met, routed block (slow and fast corners, 5% derate; antenna violations counted) |
+| `loop_gain_vs_baseline` | >= 2 (stretch) | dB | 2.81 | 2.68 | 2.56 | 3.04 | met, schematic (stretch) |
+| `sndr_calibrated_stretch` | >= 59 (stretch) | dB | 63.15 | 63.98 | 62.82 | 62.56 | met, model (stretch) |
 | `area_mdac_core` | reported (stretch) | um2 | 9467 |  |  |  | drawn (about 142 x 67 um) |
-| `switch_hd3` | <= -62 | dBc | -98.1 | -90.7 | -95.5 | -97.3 | met, extracted core |
-| `load_memory` | <= 50 | uV | 6.2 | 17.9 | 41.4 | 7.4 | met, extracted core |
+| `switch_hd3` | <= -62 | dBc | -100.4 | -94.3 | -96.5 | -107.5 | met, extracted core |
+| `plain_tg_hd3` | reported (stretch) | dBc | -55.9 | -40.4 | -48.1 | -64.7 | plain TG into the same network, for comparison |
+| `load_memory` | <= 50 | uV | 0.3 | 12.5 | 4.4 | 0.7 | met, extracted core |
+| `oxide_stress` | <= 1 | V/V | 1.047 | 1.058 | 1.048 | 1.044 | missed, pending (schematic) |
+| `clkc_after_freeze` | >= 0, mean - 3 sigma of 30 | ps | 30.2 to 50.3 | 45.1 to 79.7 | 48.2 to 80.4 | 18.5 to 30.8 | met, extracted core |
+| `decision_slack` | >= 0, mean - 3 sigma of 30 | ns | 0.457 to 0.511 | 0.188 to 0.276 | 0.189 to 0.278 | 0.608 to 0.642 | met, extracted core |
 
-`switch_hd3` and `load_memory` are the project's own rows. The drawn core's own configuration
-holds its closed-loop phi2 gain (`core_gain`, 1.80 to 2.00) at tt, ss_hot and ff_cold, with DRC and
-LVS. The clock generator draws 55 uW of the 1.072 mW at tt (`power`). The crossed corners (`make
-crossed`, doc/crossed_corners.md) meet every row, with the residue gain at 1.802 and 1.809 in the
-two hot, low-supply crossings.
+`switch_hd3`, `plain_tg_hd3`, `load_memory`, `oxide_stress`, `clkc_after_freeze` and
+`decision_slack` are the project's own rows. The drawn core's own configuration holds its
+closed-loop phi2 gain (`core_gain`, 1.877 to 1.883 at tt, ss_hot and ff_cold, within 1.80 to
+2.00) with DRC and LVS. The residue gain at fast transistors, 1.14 V and 85 C is 1.829 to 1.835 over
+30 mismatch samples (`make crossed_mismatch`, run while designing). With the converter's input common
+mode at vcm +/- 30 mV the stage's output common mode lies 89.5 mV below to 50.3 mV above vcm (`make
+common_mode`, run while designing), the window that stage 2's common-mode rows take.
+
+The converter, at tt (the project's own rows; the scaled stages' benches drive each stage from a
+real previous stage or bench source and load it with a real next stage):
+
+| Row | Limit | Unit | tt | Status |
+|---|---|---|---|---|
+| `scaled_gain_half` | >= 1.8, <= 2 | V/V | 1.869 | met |
+| `scaled_gain_quarter` | >= 1.8, <= 2 | V/V | 1.824 | met |
+| `scaled_residue_range_half` | <= 500 | mV | 373.8 | met |
+| `scaled_residue_range_quarter` | <= 500 | mV | 365.4 | met |
+| `scaled_gain_even_quarter`, `scaled_residue_range_even_quarter` | >= 1.8, <= 2; <= 500 | V/V, mV | 1.855, 102.0 | met (an even quarter stage behind an odd one) |
+| `scaled_cm_gain_half` | <= 0.5 | V/V | -0.120 | met |
+| `scaled_cm_gain_quarter` | <= 0.5 | V/V | -0.062 | met |
+| `scaled_out_cm_lo_half` | >= -30, <= 30 | mV | 3.6 | met |
+| `scaled_out_cm_hi_half` | >= -30, <= 30 | mV | -18.0 | met |
+| `scaled_out_cm_lo_quarter` | >= -30, <= 30 | mV | 5.0 | met |
+| `scaled_out_cm_hi_quarter` | >= -30, <= 30 | mV | -2.4 | met |
+| `scaled_cm_settled_half` | <= 5 | mV | 2.66 | met |
+| `scaled_cm_settled_quarter` | <= 5 | mV | 3.18 | met |
+| `scaled_thr_hi_half` | <= 80 | mV | 5.2 to 25.3 | met |
+| `scaled_thr_lo_half` | <= 80 | mV | 10.3 to 25.3 | met |
+| `scaled_thr_hi_quarter` | <= 80 | mV | 6.3 to 26.7 | met |
+| `scaled_thr_lo_quarter` | <= 80 | mV | 6.3 to 26.7 | met |
+| `scaled_memory_quarter` | <= 50 | uV | 65.6 | missed, pending |
+| `scaled_power_half` | <= 0.55 | mW | 0.599 | missed, pending |
+| `scaled_power_quarter` | <= 0.31 | mW | 0.362 | missed, pending |
+| `flash_thresholds` | <= 62.5 | mV | 15.5 | met |
+| `converter_overrange` | 0 | count | 0 | met |
+| `converter_error` | reported (stretch) | LSB | 40.6 | reported (stretch) |
+
+The converter bench measures the gains on each scale's own deck (1.8739, 1.8695 and 1.8241),
+reconstructs six static levels through all ten stages and the flash on transistors, and prints
+every stage's residue. No residue leaves +/-Vr, but the residues die out beyond stages 5 to 7 on
+every level, the stages meet 18 of their 30 sub-ranges, and the worst error is 40.6 LSB at 12 bits
+(pending `converter_common_mode`: a scaled stage passes a common-mode step on within the conversion
+at about twice its size, faster than its servo corrects it). The converter deck took 31.6 min of
+the bench's 35.5 min on one thread, against the plan's 15 (pending `converter_bench_time`).
 
 Planted faults: `swapped_references` is caught by `residue_gain`, `input_booster_on_vcm` by
 `switch_hd3`, `input_booster_crossed` (the n-side input booster on vinp) by `sndr_calibrated`,
-the logic fault `breakpoint_at_bin_middle` by `calibration_cubic`, and the layout fault
-`feedback_unit_wrong_row` by LVS in `signoff/mdac_core.toml`. `slow_load_switch` is not caught by
-`phase_margin` (a resistive load switch adds phase lead) and is listed as a miss.
+the logic fault `breakpoint_at_bin_middle` by `calibration_cubic`, the scaled stages' fault
+`cm_sense_reversed` (the common-mode servo's inputs swapped) by `scaled_out_cm_hi_quarter`, and the layout fault `feedback_unit_wrong_row` by LVS in `signoff/mdac_core.toml`.
+`slow_load_switch` is not caught by `phase_margin` (a resistive load switch adds phase lead) and is
+listed as a miss.
 
-The datasheet (`doc/datasheet.md`) carries the power and noise breakdowns, the area, the plots of
-the residue, the calibrated spectrum, the SNDR against frequency and level, and the calibration's
-error.
+The datasheet (`doc/datasheet.md`) carries the timing, the power and noise breakdowns, the area, the
+plots of the residue, the calibrated spectrum, the SNDR against frequency and level, and the
+calibration's error.
 
 ## Commands
 | command | what it does |

@@ -58,41 +58,48 @@ none of its previous sub-DAC level (`memory` bench, `load_memory` row).
 
 ## Results
 The rows of the specification and the project's own rows, from the CI run of this landing
-(`.ci/run` in a clean clone of commit 69f96f1, `signoff run` of both configurations). The status
+(`.ci/run` in a clean clone of commit 7af6828, `signoff run` of both configurations). The status
 column names each figure's source. Threshold errors and offsets are before calibration, SNDR after
-it.
+it. The converter's rows are in the README.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|---|
-| `residue_gain` | >= 1.8, <= 2 | V/V | 1.849 | 1.867 | 1.839 | 1.845 | met, extracted core |
-| `residue_gain_mismatch` | >= 1.8, <= 2, mean +/- 3 sigma of 30 | V/V | 1.843 to 1.853 |  |  |  | met, extracted core |
-| `stage_tt` | >= 1.8, <= 2 | V/V | 1.849 |  |  |  | met, extracted core |
-| `phase_margin` | >= 60 | deg | 110.9 | 112.5 | 112.1 | 110.2 | met, schematic parts with extracted wiring |
-| `noise` | <= 300 | uV | 234.3 | 226.3 | 226.3 | 245.0 | met, extracted core |
-| `threshold_error_high` | >= -80, <= 80, mean +/- 3 sigma of 30 | mV | -8.1 to 39.1 | -1.1 to 44.0 | -4.2 to 45.4 | -7.7 to 38.0 | met, extracted core |
-| `threshold_error_low` | >= -80, <= 80, mean +/- 3 sigma of 30 | mV | -6.4 to 38.6 | 2.7 to 40.9 | -0.9 to 41.3 | -6.2 to 34.4 | met, extracted core |
-| `power` | <= 1.2 | mW | 1.072 |  |  |  | met, extracted core |
-| `bias_servo_margin` | >= 60 | deg | 91.7 | 91.9 | 93.0 | 90.5 | met, schematic |
-| `bias_startup` | <= 1000 | ns | 351.7 | 436.9 | 456.8 | 277.2 | met, schematic |
-| `sndr_calibrated` | >= 56 | dB | 63.32 | 63.99 | 62.73 | 63.35 | met, model with extracted-core parameters |
-| `model_gain_agreement` | <= 0.02 | V/V | 0.0008 | 0.0001 | 0.0008 | 0.0041 | met, model against extracted core |
+| `residue_gain` | >= 1.8, <= 2 | V/V | 1.874 | 1.886 | 1.857 | 1.873 | met, extracted core |
+| `residue_gain_mismatch` | >= 1.8, <= 2, mean +/- 3 sigma of 30 | V/V | 1.871 to 1.878 |  |  |  | met, extracted core |
+| `stage_tt` | >= 1.8, <= 2 | V/V | 1.874 |  |  |  | met, extracted core |
+| `phase_margin` | >= 60 | deg | 108.4 | 109.7 | 109.4 | 108.0 | met, schematic parts with extracted wiring |
+| `noise` | <= 300 | uV | 240.1 | 226.8 | 226.8 | 298.9 | met, extracted core |
+| `threshold_error_high` | >= -80, <= 80, mean +/- 3 sigma of 30 | mV | 6.1 to 46.0 | 17.1 to 52.6 | 14.4 to 54.6 | -2.5 to 41.9 | met, extracted core |
+| `threshold_error_low` | >= -80, <= 80, mean +/- 3 sigma of 30 | mV | 6.4 to 45.7 | 13.4 to 57.6 | 10.9 to 62.0 | -4.3 to 46.0 | met, extracted core |
+| `power` | <= 1.2 | mW | 1.079 |  |  |  | met, extracted core |
+| `bias_servo_margin` | >= 60 | deg | 86.8 | 84.5 | 89.5 | 86.0 | met, schematic, with the whole chain's load |
+| `bias_startup` | <= 1000 | ns | 480.9 | 586.8 | 674.3 | 286.8 | met, schematic, with the whole chain's load |
+| `sndr_calibrated` | >= 56 | dB | 63.15 | 63.98 | 62.82 | 62.56 | met, model with extracted-core parameters |
+| `model_gain_agreement` | <= 0.02 | V/V | 0.0005 | 0.0013 | 0.0008 | 0.0017 | met, model against extracted core |
 | `calibration_cubic` | <= 0.5 | LSB | 0.280 |  |  |  | met, model and RTL |
 | `logic_bench` | 0 | count | 0 |  |  |  | met, RTL in Icarus |
-| `flow_setup_slack`, `flow_hold_slack`, `flow_violations` | >= 0, >= 0, 0 | ns, ns, count | 0.994, 0.090, 0 |  |  |  | met, routed block (slow and fast corners, 5% derate) |
-| `loop_gain_vs_baseline` | >= 2 (stretch) | dB | 2.54 | 2.42 | 2.29 | 2.77 | met, schematic (stretch) |
-| `sndr_calibrated_stretch` | >= 59 (stretch) | dB | 63.32 | 63.99 | 62.73 | 63.35 | met, model (stretch) |
+| `flow_setup_slack`, `flow_hold_slack`, `flow_violations` | >= 0, >= 0, 0 | ns, ns, count | 0.994, 0.090, 0 |  |  |  | met, routed block (slow and fast corners, 5% derate; antenna violations counted) |
+| `loop_gain_vs_baseline` | >= 2 (stretch) | dB | 2.81 | 2.68 | 2.56 | 3.04 | met, schematic (stretch) |
+| `sndr_calibrated_stretch` | >= 59 (stretch) | dB | 63.15 | 63.98 | 62.82 | 62.56 | met, model (stretch) |
 | `area_mdac_core` | reported (stretch) | um2 | 9467 |  |  |  | drawn (about 142 x 67 um) |
-| `switch_hd3` | <= -62 | dBc | -98.1 | -90.7 | -95.5 | -97.3 | met, extracted core |
-| `load_memory` | <= 50 | uV | 6.2 | 17.9 | 41.4 | 7.4 | met, extracted core |
+| `switch_hd3` | <= -62 | dBc | -100.4 | -94.3 | -96.5 | -107.5 | met, extracted core |
+| `plain_tg_hd3` | reported (stretch) | dBc | -55.9 | -40.4 | -48.1 | -64.7 | plain TG into the same network, for comparison |
+| `load_memory` | <= 50 | uV | 0.3 | 12.5 | 4.4 | 0.7 | met, extracted core |
+| `oxide_stress` | <= 1 | V/V | 1.047 | 1.058 | 1.048 | 1.044 | missed, pending (schematic) |
+| `clkc_after_freeze` | >= 0, mean - 3 sigma of 30 | ps | 30.2 to 50.3 | 45.1 to 79.7 | 48.2 to 80.4 | 18.5 to 30.8 | met, extracted core |
+| `decision_slack` | >= 0, mean - 3 sigma of 30 | ns | 0.457 to 0.511 | 0.188 to 0.276 | 0.189 to 0.278 | 0.608 to 0.642 | met, extracted core |
 
 The residue's offsets before calibration, from the gain fit of the `residue` bench on the extracted
-core, are within 0.7 mV at every corner (tt: +0.29, 0.00 and -0.35 mV for D = -1, 0 and +1;
-ff_cold: +0.69, 0.00 and -0.58 mV), and the output common mode lies 26.9 mV below to 4.7 mV above
-vdd/2. The model's parameters at each corner (gain, loop gain, settling, cubic term, tracking delay,
+core, were within 0.7 mV at every corner in the previous landing's CI run (commit 69f96f1); this
+landing's runs print them beside each gain in the CI logs. The model's parameters at each corner (gain, loop gain, settling, cubic term, tracking delay,
 thresholds, noise and memory) are printed by the `model` bench and described in the model notes
 (doc/model.md).
 
 ## Power
+The breakdowns in this section and the next predate this landing's repairs (inverter length, the
+next-stage load, the replica for the whole chain) and were not rerun; this landing's totals are
+under Results (1.079 mW, noise 226.8 to 298.9 uV).
+
 At tt (1.2 V, 27 C) with a -1 dBFS input near 39 MHz, from `signoff sim benches/datasheet.toml
 power_split --corner tt` (make datasheet at commit 33f4aea), schematic blocks with the extracted
 core. The power row's total includes the bench's 10 uA bias current and the next-stage load's
