@@ -21,27 +21,27 @@ xref1 x refn tail vss sg13_lv_nmos w={wref} l=0.2u ng=1  ; width per threshold, 
 xref2 y refp tail vss sg13_lv_nmos w={wref} l=0.2u ng=1  ; matched to xref1
 
 * REGENERATION
-xln1 on op x vss sg13_lv_nmos w=1u l=0.13u ng=1
+xln1 on op x vss sg13_lv_nmos w=1u l=0.13u ng=1         ; as strongarm's latch
 xln2 op on y vss sg13_lv_nmos w=1u l=0.13u ng=1          ; matched to xln1
-xlp1 on op vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlp1 on op vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1        ; restores the winning side only, as in strongarm
 xlp2 op on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1        ; matched to xlp1
 
 * RESET
-xrx x clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xrx x clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1       ; resets x and y well within the 6 ns reset phase
 xry y clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xro1 on clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xro1 on clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1      ; minimum, to load the latch little
 xro2 op clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * OUTPUT BUFFERS
 * Equal inverters keep the latch's load independent of the held state
-xbn1 set on vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xbn1 set on vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1      ; minimum inverter: drives one NOR input
 xbp1 set on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xbn2 reset op vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xbp2 reset op vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * SR LATCH
 * Holds the decision through the reset phase, until the next decision
-xs1a outb set vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xs1a outb set vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    ; minimum NOR, as strongarm's SR latch
 xs1b outb out vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xs1c s1 set vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 xs1d outb out s1 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
