@@ -191,3 +191,9 @@ of D = 0). The thin-bin figure is from `python3 tb/bench.py logic` on a copy of 
   extended segment, and the calib bench read 0.63 LSB at -0.5 V.
 - Every bin must collect at least `LEAST_COUNT` samples at one in three clocks, so the ramp
   must move less than about 87 uV a clock (5.7 steps of `ramp_x`). A slower ramp is always fine.
+- The tables hold at the temperature and supply of the ramp. The residue gain moves with both
+  (1.886 at ss_cold against 1.857 at ss_hot, which differ only in temperature; `residue_gain` row,
+  CI run of commit 7af6828). Tables learnt at a gain G_cal and used at G_run leave each sample an
+  error of (G_run / G_cal - 1)(s - D Vr/2), with s, D and Vr as in the model notes, which can
+  take the calibrated SNDR under 56 dB. No bench of the project runs this case. The calibration
+  must be run again after either the temperature or the supply changes.

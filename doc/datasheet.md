@@ -149,6 +149,8 @@ and corrects each sample with one multiply. With a cubic error ten times the tra
 into the model and its noise off, the worst calibrated error over 16384 static levels is 0.280 LSB
 at 12 bits of 1 Vpp (114 LSB before calibration), at -120 mV where the sub-range's outer bin is
 thin (`python3 tb/bench.py calib`, make datasheet at commit 33f4aea).
+The tables hold only at the temperature and supply at which they were learnt, and a change of
+either calls for a new calibration (calibration notes, Limits of use).
 
 ![calibration error](calibration_error.png)
 
