@@ -4,7 +4,7 @@ Design review results
 The plan was reviewed five times: once before any circuit (findings 1 to 8), once for two cases
 of the model and the bench load (cases A and B), once after the first transistor-level landing
 (findings 9 to 12), once after the drawn and modelled stage (findings 13 to 20 and 26) and once on
-the converter's plan (findings 21 to 25). Each line keeps the failing case, its severity, the fix or the reason for none,
+the converter's plan (findings 21 to 25). Case C, a limit of use of the calibration, was found after the converter's first cut. Each line keeps the failing case, its severity, the fix or the reason for none,
 and the test or run that covers it with its result. Figures of findings 1 to 12 come from the CI run of
 commit 69f96f1 and those of findings 13 to 26 from the CI run of commit 7af6828 (``make test`` in a
 clean clone, ``signoff run`` of both configurations, both on 2026-12-20), unless another run is
@@ -252,3 +252,9 @@ named; the README's results table holds the second run's figures. The MDAC core 
      - Medium
      - Taken with the next drawn work.
      - Not done in this landing (pending ``common_centroid_side``).
+   * - C
+     - Tables learnt at one temperature and supply are held after either changes; the residue
+       gain moves with both.
+     - Medium
+     - Calibrate again after either changes (calibration notes, Limits of use).
+     - None: each bench calibrates every corner alone.

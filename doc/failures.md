@@ -218,6 +218,12 @@ Second pass (bootstrapped switches, faster loop):
   about 3 ns, a linear memory of the previous sample. Fix: the fit takes the 24 sampling instants,
   where that memory is a gain and phase of the tone, orthogonal to the d(v) terms over a coherent
   record.
+- **Static-fit test red on another host.** `test_static_transfer_of_a_known_cubic` read a misfit
+  of 1.61e-9 V rms against its 1e-9 bound on a clean clone of a27a02b (numpy 2.4.6), where an
+  earlier host passed it. Cause: the fit puts the sweep's rate (about 1e7 V/s) beside a column of
+  ones, a design matrix of condition number 2.3e9, so its round-off follows the BLAS kernel. Fix:
+  scale the columns and set the bound from the conditioned fit; not made yet (pending
+  `static_fit_round_off`).
 
 ## Logic flow
 - **SRAM stripe without vias.** The first Metal5 stripes of the SRAM grid put a VDD stripe over
