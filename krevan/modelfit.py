@@ -85,10 +85,18 @@ def static_transfer(ideal, residue, rate):
     if ideal.min() >= 0 or ideal.max() <= 0:
         raise ValueError("the sweep does not cross zero on both sides")
     design = np.column_stack([np.ones_like(ideal), ideal, ideal**2, ideal**3, rate])
-    (offset, gain, square, cube, lag), *_ = np.linalg.lstsq(design, residue, rcond=None)
+    # Each column is divided by its largest magnitude (the level by its span, the rate by the
+    # sweep's fastest slope, so the rate column is in units of span per time unit) before the
+    # solve; unscaled, a rate of 1e7 V/s beside a column of ones gives a condition number near
+    # 1e9 and a round-off that follows the host's maths library (design review finding 33).
+    scale = np.abs(design).max(axis=0)
+    if np.any(scale == 0):
+        raise ValueError("a column of the fit is all zero (no swing or no rate)")
+    scaled, *_ = np.linalg.lstsq(design / scale, residue, rcond=None)
+    offset, gain, square, cube, lag = scaled / scale
     if gain <= 0:
         raise ValueError(f"the residue falls with its ideal value (gain {gain:.4g})")
-    misfit = residue - design @ np.array([offset, gain, square, cube, lag])
+    misfit = residue - (design / scale) @ scaled
     return {"gain": float(gain), "offset": float(offset), "square": float(square / gain**2),
             "cubic": float(cube / gain**3), "lag": float(lag), "misfit_rms": float(np.sqrt(np.mean(misfit**2)))}
 

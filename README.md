@@ -88,10 +88,9 @@ Every figure below comes from one CI run, `.ci/run` (`make test`) in a clean clo
 7af6828 on 2026-12-20 with an empty HOME, which took 62 minutes on 8 cores (228 core-minutes of CPU, against
 the 200 allowed: pending `ci_time`). `signoff run signoff/mdac_core.toml` ended SIGNOFF PASS
 and `signoff run signoff/krevan.toml` ended SIGNOFF OPEN, with every failing item on
-`signoff/pending`. A later clean clone of a27a02b on 2026-12-21 (8 cores, empty HOME), whose
-change was to documents only, stopped at pytest after 53 s with 236 passed and
-`test_static_transfer_of_a_known_cubic` failing on this host (pending `static_fit_round_off`), so
-its signoff part did not run. The MDAC core is extracted in every row that uses it (residue, noise, memory,
+`signoff/pending`. A later clean clone of a27a02b on 2026-12-21 stopped at pytest, where
+`test_static_transfer_of_a_known_cubic` failed on this host (design review finding 33); the fit's
+columns are now scaled, and the CI run of the fix is given below the table. The MDAC core is extracted in every row that uses it (residue, noise, memory,
 power, subadc, switch, model). The loops bench rebuilds the phi2 network from the core's schematic
 parts with the drawn core's extracted wiring, the baseline bench from the schematic parts with
 wire-load estimates, and every other block is schematic. The model rows come from the real-number
