@@ -258,7 +258,8 @@ named; the README's results table holds the second run's figures. The MDAC core 
      - Medium
      - Each column is scaled by its largest magnitude before the solve (condition number 8); the
        test's bounds follow the conditioned fit.
-     - pytest: ``test_static_transfer_of_a_known_cubic`` (misfit 2e-16 V against 1e-12) and
+     - pytest, passed in the CI run of d3b27b5: ``test_static_transfer_of_a_known_cubic``
+       (misfit 2e-16 V against 1e-12, read while designing) and
        ``test_static_transfer_does_not_follow_the_blas_kernel`` (default and Prescott kernels);
        both fail on the unscaled fit.
    * - C
