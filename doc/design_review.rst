@@ -256,12 +256,11 @@ named; the README's results table holds the second run's figures. The MDAC core 
      - The static fit's test reads a misfit of 1.61e-9 V against its 1e-9 bound on a clean clone of a27a02b: a
        rate column near 1e7 V/s beside a column of ones, condition number 2.3e9.
      - Medium
-     - Each column is scaled by its largest magnitude before the solve (condition number 8); the
-       test's bounds follow the conditioned fit.
-     - pytest, passed in the CI run of d3b27b5: ``test_static_transfer_of_a_known_cubic``
-       (misfit 2e-16 V against 1e-12, read while designing) and
-       ``test_static_transfer_does_not_follow_the_blas_kernel`` (default and Prescott kernels);
-       both fail on the unscaled fit.
+     - The model's linear fits scale each column by its largest magnitude before the solve
+       (condition number 8 on the test's record); the test's bounds follow the conditioned fit.
+     - pytest: ``test_static_transfer_of_a_known_cubic`` (condition under 100, misfit 2e-16 V
+       against 1e-12, read while designing) and ``test_static_transfer_under_the_oldest_blas_kernel``
+       (the same test on the Prescott kernel); both fail with the scaling taken out.
    * - C
      - Tables learnt at one temperature and supply are held after either changes; the residue
        gain moves with both.

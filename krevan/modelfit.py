@@ -13,6 +13,22 @@ def _finite(*arrays):
     return arrays
 
 
+def _least_squares(design, target):
+    """Coefficients, rms misfit and condition number of a linear fit with its columns scaled.
+
+    Each column is divided by its largest magnitude before the solve and the coefficients are
+    scaled back, so that columns of very different size (a level in volts beside a rate in V/s)
+    do not make the round-off follow the host's maths library (design review finding 33).
+    """
+    scale = np.abs(design).max(axis=0)
+    if np.any(scale == 0):
+        raise ValueError("a column of the fit is all zero (no swing or no rate)")
+    scaled_design = design / scale
+    scaled, *_ = np.linalg.lstsq(scaled_design, target, rcond=None)
+    misfit = target - scaled_design @ scaled
+    return scaled / scale, float(np.sqrt(np.mean(misfit**2))), float(np.linalg.cond(scaled_design))
+
+
 # CLOSED LOOP
 
 def loop_gain(tv, ti):
@@ -84,21 +100,15 @@ def static_transfer(ideal, residue, rate):
     ideal, residue, rate = _finite(ideal, residue, rate)
     if ideal.min() >= 0 or ideal.max() <= 0:
         raise ValueError("the sweep does not cross zero on both sides")
+    # the level's columns are taken over its span and the rate over the sweep's fastest slope:
+    # unscaled, a rate of 1e7 V/s beside a column of ones gives a condition number near 1e9
     design = np.column_stack([np.ones_like(ideal), ideal, ideal**2, ideal**3, rate])
-    # Each column is divided by its largest magnitude (the level by its span, the rate by the
-    # sweep's fastest slope, so the rate column is in units of span per time unit) before the
-    # solve; unscaled, a rate of 1e7 V/s beside a column of ones gives a condition number near
-    # 1e9 and a round-off that follows the host's maths library (design review finding 33).
-    scale = np.abs(design).max(axis=0)
-    if np.any(scale == 0):
-        raise ValueError("a column of the fit is all zero (no swing or no rate)")
-    scaled, *_ = np.linalg.lstsq(design / scale, residue, rcond=None)
-    offset, gain, square, cube, lag = scaled / scale
+    (offset, gain, square, cube, lag), misfit, condition = _least_squares(design, residue)
     if gain <= 0:
         raise ValueError(f"the residue falls with its ideal value (gain {gain:.4g})")
-    misfit = residue - (design / scale) @ scaled
     return {"gain": float(gain), "offset": float(offset), "square": float(square / gain**2),
-            "cubic": float(cube / gain**3), "lag": float(lag), "misfit_rms": float(np.sqrt(np.mean(misfit**2)))}
+            "cubic": float(cube / gain**3), "lag": float(lag), "misfit_rms": misfit,
+            "condition": condition}
 
 
 # SWITCH TRACKING
@@ -109,9 +119,8 @@ def tracking_delay(level, slope, error):
     if np.ptp(slope) == 0 or np.ptp(level) == 0:
         raise ValueError("the record has no slope or no swing")
     design = np.column_stack([slope, level * slope, level**2 * slope])
-    coefficients, *_ = np.linalg.lstsq(design, error, rcond=None)
-    misfit = error - design @ coefficients
-    return tuple(float(c) for c in coefficients), float(np.sqrt(np.mean(misfit**2)))
+    coefficients, misfit, _ = _least_squares(design, error)
+    return tuple(float(c) for c in coefficients), misfit
 
 
 # LOAD MEMORY

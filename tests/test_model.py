@@ -1,4 +1,3 @@
-import json
 import math
 import os
 import shutil
@@ -93,10 +92,11 @@ def sweep_record(gain=1.86, cubic=-0.03, square=0.002, offset=1e-4, lag=0.5e-9):
 
 
 def test_static_transfer_of_a_known_cubic():
-    # with its columns scaled the fit's condition number is about 8, so an exact record comes
-    # back to round-off: the bounds sit a thousand times or more above it
+    # with its columns scaled the fit's condition number is about 8 (2.3e9 unscaled), so an
+    # exact record comes back to round-off: the bounds sit a hundred times or more above it
     ideal, residue, rate = sweep_record()
     fit = modelfit.static_transfer(ideal, residue, rate)
+    assert fit["condition"] < 100
     assert fit["gain"] == pytest.approx(1.86, rel=1e-10)
     assert fit["cubic"] == pytest.approx(-0.03, rel=1e-9)
     assert fit["square"] == pytest.approx(0.002, rel=1e-9)
@@ -105,30 +105,16 @@ def test_static_transfer_of_a_known_cubic():
     assert fit["misfit_rms"] < 1e-12
 
 
-STATIC_FIT_SCRIPT = """
-import json, sys
-sys.path[:0] = [sys.argv[1], sys.argv[1] + "/tests"]
-from krevan import modelfit
-from test_model import sweep_record
-print(json.dumps(modelfit.static_transfer(*sweep_record())))
-"""
-
-
-def test_static_transfer_does_not_follow_the_blas_kernel():
-    # design review finding 33: the same fit in two processes, one held to OpenBLAS's oldest
-    # x86-64 kernel, must agree to round-off of the conditioned fit
+def test_static_transfer_under_the_oldest_blas_kernel():
+    # design review finding 33: the test above again, in a process held to OpenBLAS's oldest
+    # x86-64 kernel
     root = Path(__file__).resolve().parent.parent
-    fits = []
-    for kernel in (None, "Prescott"):
-        env = {key: value for key, value in os.environ.items() if key != "OPENBLAS_CORETYPE"}
-        if kernel:
-            env["OPENBLAS_CORETYPE"] = kernel
-        run = subprocess.run([sys.executable, "-c", STATIC_FIT_SCRIPT, str(root)], env=env,
-                             capture_output=True, text=True, timeout=120, check=True)
-        fits.append(json.loads(run.stdout))
-    for key in ("gain", "offset", "square", "cubic", "lag"):
-        assert fits[1][key] == pytest.approx(fits[0][key], rel=1e-10), key
-    assert max(fit["misfit_rms"] for fit in fits) < 1e-12
+    env = dict(os.environ, OPENBLAS_CORETYPE="Prescott")
+    run = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
+                          f"{Path(__file__).resolve()}::test_static_transfer_of_a_known_cubic"],
+                         cwd=root, env=env, capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    assert "1 passed" in run.stdout
 
 
 def test_static_transfer_refuses_an_inverted_residue():

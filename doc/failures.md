@@ -222,10 +222,11 @@ Second pass (bootstrapped switches, faster loop):
   of 1.61e-9 V rms against its 1e-9 bound on a clean clone of a27a02b (numpy 2.4.6), where an
   earlier host passed it. Cause: the fit puts the sweep's rate (about 1e7 V/s) beside a column of
   ones, a design matrix of condition number 2.3e9, so its round-off follows the BLAS kernel. Fix:
-  each column is now divided by its largest magnitude before the solve (condition number 8),
-  the test's bounds follow the conditioned fit (misfit under 1e-12 V), and a test runs the fit
-  under the default and the Prescott OpenBLAS kernels and compares them; both new checks fail
-  on the unscaled fit.
+  both linear fits of the model (static transfer and tracking delay) now solve through one
+  helper that divides each column by its largest magnitude (condition number 8 on the test's
+  record), the test's bounds follow the conditioned fit (condition under 100, misfit under
+  1e-12 V), and a second test runs it again under the Prescott OpenBLAS kernel; both fail with
+  the scaling taken out.
 
 ## Logic flow
 - **SRAM stripe without vias.** The first Metal5 stripes of the SRAM grid put a VDD stripe over
