@@ -4,8 +4,9 @@ Design review results
 The plan was reviewed five times: once before any circuit (findings 1 to 8), once for two cases
 of the model and the bench load (cases A and B), once after the first transistor-level landing
 (findings 9 to 12), once after the drawn and modelled stage (findings 13 to 20 and 26) and once on
-the converter's plan (findings 21 to 25). Case C, a limit of use of the calibration, and finding 33, the static fit's conditioning, were found after the converter's first cut. Each line keeps the failing case, its severity, the fix or the reason for none,
-and the test or run that covers it with its result. Figures of findings 1 to 12 come from the CI run of
+the converter's plan (findings 21 to 25). Case C, a limit of use of the calibration, and finding
+33, the static fit's conditioning, were found after the converter's first cut. Each line keeps
+the failing case, its severity, the fix or the reason for none, and the test or run that covers it with its result. Figures of findings 1 to 12 come from the CI run of
 commit 69f96f1 and those of findings 13 to 26 from the CI run of commit 7af6828 (``make test`` in a
 clean clone, ``signoff run`` of both configurations, both on 2026-12-20), unless another run is
 named; the README's results table holds the second run's figures. The MDAC core is drawn and extracted; every other block is simulated as its schematic.
@@ -253,12 +254,12 @@ named; the README's results table holds the second run's figures. The MDAC core 
      - Taken with the next drawn work.
      - Not done in this landing (pending ``common_centroid_side``).
    * - 33
-     - The static fit's test reads a misfit of 1.61e-9 V against its 1e-9 bound on a clean clone of a27a02b: a
-       rate column near 1e7 V/s beside a column of ones, condition number 2.3e9.
+     - The static fit's test reads a misfit of 1.61e-9 V against its 1e-9 bound on a clean clone
+       of a27a02b: a rate column near 1e7 V/s beside a column of ones, condition number 2.3e9.
      - Medium
      - The model's linear fits scale each column by its largest magnitude before the solve
        (condition number 8 on the test's record); the test's bounds follow the conditioned fit.
-     - pytest: ``test_static_transfer_of_a_known_cubic`` (condition under 100, misfit 2e-16 V
+     - pytest, passed in the CI run of a694715: ``test_static_transfer_of_a_known_cubic`` (condition under 100, misfit 2e-16 V
        against 1e-12, read while designing) and ``test_static_transfer_under_the_oldest_blas_kernel``
        (the same test on the Prescott kernel); both fail with the scaling taken out.
    * - C

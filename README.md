@@ -89,11 +89,12 @@ Every figure below comes from one CI run, `.ci/run` (`make test`) in a clean clo
 the 200 allowed: pending `ci_time`). `signoff run signoff/mdac_core.toml` ended SIGNOFF PASS
 and `signoff run signoff/krevan.toml` ended SIGNOFF OPEN, with every failing item on
 `signoff/pending`. A later clean clone of a27a02b on 2026-12-21 stopped at pytest, where
-`test_static_transfer_of_a_known_cubic` failed on this host (design review finding 33); the fit's
-columns are now scaled. The CI run of that fix, a clean clone of d3b27b5 on 2026-12-21 (8 cores,
-empty HOME), passed pytest (238 tests), ended SIGNOFF PASS on the core and SIGNOFF OPEN on the
-stage with the same failing items, and printed the same values as the rows below; it took 38.2
-minutes and 150 core-minutes. The MDAC core is extracted in every row that uses it (residue, noise, memory,
+`test_static_transfer_of_a_known_cubic` failed on this host (design review finding 33); the
+model's fits now scale their columns. The latest CI run, a clean clone of a694715 on 2026-12-21
+(8 cores, empty HOME), passed pytest (238 tests), ended SIGNOFF PASS on the core and SIGNOFF
+OPEN on the stage with the same failing items, and printed the same values as the rows below; it
+took 34.6 minutes on 8 cores and 129 core-minutes of CPU (the run of d3b27b5 before it 38.2
+minutes and 150 core-minutes). The MDAC core is extracted in every row that uses it (residue, noise, memory,
 power, subadc, switch, model). The loops bench rebuilds the phi2 network from the core's schematic
 parts with the drawn core's extracted wiring, the baseline bench from the schematic parts with
 wire-load estimates, and every other block is schematic. The model rows come from the real-number
@@ -174,8 +175,9 @@ every stage's residue. No residue leaves +/-Vr, but the residues die out beyond 
 every level, the stages meet 18 of their 30 sub-ranges, and the worst error is 40.6 LSB at 12 bits
 (pending `converter_common_mode`: a scaled stage passes a common-mode step on within the conversion
 at about twice its size, faster than its servo corrects it). The converter deck took 31.6 min of
-the bench's 35.5 min on one thread in the CI run of 7af6828 and 17.3 of 19.7 min in that of
-d3b27b5, against the plan's 15 (pending `converter_bench_time`).
+the bench's 35.5 min on one thread in the CI run of 7af6828, 17.3 of 19.7 min in that of
+d3b27b5 and 15.7 of 18.1 min in that of a694715, against the plan's 15 (pending
+`converter_bench_time`).
 
 Planted faults: `swapped_references` is caught by `residue_gain`, `input_booster_on_vcm` by
 `switch_hd3`, `input_booster_crossed` (the n-side input booster on vinp) by `sndr_calibrated`,
